@@ -1,0 +1,70 @@
+# ==========================================================================
+# Makefile    build targets of oleander_sar
+# ==========================================================================
+
+# Paths are taken from the folder that make runs in, so a run folder with
+# links to rtl/ builds into its own build/.
+BUILD     ?= build
+VERILATOR ?= verilator
+CXX       ?= g++
+
+# Flags from the caller's environment never reach the C++ compile, to
+# keep out -march=native, which gcc 12.2 miscompiles on some hosts.
+unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
+
+.PHONY: all cosim stimulus test convert clean
+all: cosim stimulus
+
+# ==========================================================================
+# Controller for d_cosim
+# ==========================================================================
+
+CTRL_RTL    := rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv rtl/sar_clock_gate.sv
+COSIM       := $(BUILD)/cosim
+COSIM_OBJ   := $(COSIM)/obj
+NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
+SHIM        := $(NGSPICE_SRC)/verilator_shim.cpp $(NGSPICE_SRC)/verilator_main.cpp
+VL_FLAGS    := --cc --prefix Vlng --top-module sar_ctrl_cosim --Mdir $(COSIM_OBJ) -CFLAGS -fpic -CFLAGS -I$(NGSPICE_SRC)
+
+cosim: $(COSIM)/sar_ctrl_cosim.so
+
+# These are the steps of ngspice's vlnggen script, written out because
+# vlnggen names its library after a .v argument (it writes a hidden .so for
+# .sv sources) and exits with 0 when a step fails. The shim needs a port
+# table from the verilated header before it compiles, and the executable
+# that Verilator links is only a way to get every object built.
+$(COSIM)/sar_ctrl_cosim.so: $(CTRL_RTL) $(SHIM)
+	rm -rf $(COSIM_OBJ)
+	mkdir -p $(COSIM_OBJ)
+	$(VERILATOR) $(VL_FLAGS) $(CTRL_RTL)
+	sed -n 's/^ *VL_IN\([0-9]*\)(&\([^;]*\));.*/VL_DATA(\1,\2)/p'    $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inputs.h
+	sed -n 's/^ *VL_OUT\([0-9W]*\)(&\([^;]*\));.*/VL_DATA(\1,\2)/p'  $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/outputs.h
+	sed -n 's/^ *VL_INOUT\([0-9]*\)(&\([^;]*\));.*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inouts.h
+	$(VERILATOR) $(VL_FLAGS) --build --exe -j 2 $(SHIM) $(CTRL_RTL)
+	$(CXX) -shared -o $@.partial $(COSIM_OBJ)/verilator_shim.o $(COSIM_OBJ)/verilated.o \
+	    $(COSIM_OBJ)/verilated_threads.o $(COSIM_OBJ)/Vlng__ALL.a -pthread -latomic
+	mv $@.partial $@
+
+# ==========================================================================
+# Testbench stimulus
+# ==========================================================================
+
+STIMULUS := $(foreach bench,conv dc8 wake pd power,benches/stim_$(bench).spice)
+
+stimulus: $(STIMULUS)
+
+$(STIMULUS) &: benches/sar_stimulus.py
+	python3 benches/sar_stimulus.py
+
+# ==========================================================================
+# Tests and a quick conversion
+# ==========================================================================
+
+test:
+	python3 -m pytest -q tests
+
+convert: cosim stimulus
+	signoff sim signoff/oleander_sar.toml dc8 --corner tt
+
+clean:
+	rm -rf $(BUILD)/cosim

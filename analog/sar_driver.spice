@@ -1,0 +1,128 @@
+* ==========================================================================
+* sar_driver.spice    bottom-plate driver, VREFP VCM VREFN and park
+* ==========================================================================
+* The size parameter scales every switch and its gate driver, and is 8 6 4 3
+* 2 1 1 for banks 64 to 1. All VCM switches sit in series with the sampler
+* while tracking, and widths near the square root of the bank weight give
+* the least time constant for the total width.
+.subckt sar_driver BOT EN DIR PARK VREFP VCM VREFN DVDD DVSS size=1
+
+* --------------------------------------------------------------------------
+* input inverters
+* --------------------------------------------------------------------------
+XENP    ENB    EN     DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XENN    ENB    EN     DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XDIP    DIRB   DIR    DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XDIN    DIRB   DIR    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XPKP    PARKB  PARK   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XPKN    PARKB  PARK   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* --------------------------------------------------------------------------
+* decode
+* --------------------------------------------------------------------------
+* VREFP: EN, DIRB and PARKB
+XSPP1   SELPB  EN     DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSPP2   SELPB  DIRB   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSPP3   SELPB  PARKB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSPN1   SELPB  EN     SP1    DVSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSPN2   SP1    DIRB   SP2    DVSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSPN3   SP2    PARKB  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* VREFN: EN, DIR and PARKB
+XSNP1   SELNB  EN     DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSNP2   SELNB  DIR    DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSNP3   SELNB  PARKB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSNN1   SELNB  EN     SN1    DVSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSNN2   SN1    DIR    SN2    DVSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSNN3   SN2    PARKB  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* VCM: ENB and PARKB
+XSCP1   SELCB  ENB    DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSCP2   SELCB  PARKB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSCN1   SELCB  ENB    SC1    DVSS  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.19  as=0.19  pd=1.88  ps=1.88
+XSCN2   SC1    PARKB  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.19  as=0.19  pd=1.88  ps=1.88
+
+* --------------------------------------------------------------------------
+* break-before-make
+* --------------------------------------------------------------------------
+* Each switch is requested by a NOR of its own deselect and the on state of
+* the other two, taken after their last gate stage, so a switch turns on
+* only after the others have turned off.
+XRPP1   RP1    SELPB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58
+XRPP2   RP2    ONN    RP1    DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58
+XRPP3   REQP   ONC    RP2    DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58
+XRPN1   REQP   SELPB  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XRPN2   REQP   ONN    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XRPN3   REQP   ONC    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+XRNP1   RN1    SELNB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58
+XRNP2   RN2    ONP    RN1    DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58
+XRNP3   REQN   ONC    RN2    DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58
+XRNN1   REQN   SELNB  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XRNN2   REQN   ONP    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XRNN3   REQN   ONC    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+XRCP1   RC1    SELCB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58
+XRCP2   RC2    ONP    RC1    DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58
+XRCP3   REQC   ONN    RC2    DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58
+XRCN1   REQC   SELCB  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XRCN2   REQC   ONP    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XRCN3   REQC   ONN    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* --------------------------------------------------------------------------
+* gate drivers, scaled with the switches
+* --------------------------------------------------------------------------
+XGPBP   ONPB   REQP   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w={0.50*size}  l=0.15  ad={0.145*size}  as={0.145*size}  pd={1.00*size+0.58}  ps={1.00*size+0.58}
+XGPBN   ONPB   REQP   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w={0.42*size}  l=0.15  ad={0.122*size}  as={0.122*size}  pd={0.84*size+0.58}  ps={0.84*size+0.58}
+XGPP    ONP    ONPB   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XGPN    ONP    ONPB   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+XGNBP   ONNB   REQN   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XGNBN   ONNB   REQN   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XGNP    ONN    ONNB   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w={0.84*size}  l=0.15  ad={0.244*size}  as={0.244*size}  pd={1.68*size+0.58}  ps={1.68*size+0.58}
+XGNN    ONN    ONNB   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w={0.42*size}  l=0.15  ad={0.122*size}  as={0.122*size}  pd={0.84*size+0.58}  ps={0.84*size+0.58}
+
+XGCBP   ONCB   REQC   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w={0.84*size}  l=0.15  ad={0.244*size}  as={0.244*size}  pd={1.68*size+0.58}  ps={1.68*size+0.58}
+XGCBN   ONCB   REQC   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w={0.42*size}  l=0.15  ad={0.122*size}  as={0.122*size}  pd={0.84*size+0.58}  ps={0.84*size+0.58}
+XGCP    ONC    ONCB   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w={0.84*size}  l=0.15  ad={0.244*size}  as={0.244*size}  pd={1.68*size+0.58}  ps={1.68*size+0.58}
+XGCN    ONC    ONCB   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w={0.42*size}  l=0.15  ad={0.122*size}  as={0.122*size}  pd={0.84*size+0.58}  ps={0.84*size+0.58}
+
+XGKP    PDG    PARKB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XGKN    PDG    PARKB  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* --------------------------------------------------------------------------
+* switches
+* --------------------------------------------------------------------------
+XWP     BOT    ONPB   VREFP  DVDD  sky130_fd_pr__pfet_01v8      w={0.50*size}  l=0.15  ad={0.145*size}  as={0.145*size}  pd={1.00*size+0.58}  ps={1.00*size+0.58}
+XWN     BOT    ONN    VREFN  DVSS  sky130_fd_pr__nfet_01v8      w={0.42*size}  l=0.15  ad={0.122*size}  as={0.122*size}  pd={0.84*size+0.58}  ps={0.84*size+0.58}
+XWCN    BOT    ONC    VCM    DVSS  sky130_fd_pr__nfet_01v8_lvt  w={2.00*size}  l=0.50  ad={0.580*size}  as={0.580*size}  pd={4.00*size+0.58}  ps={4.00*size+0.58}    $ same lvt pair as the sampler
+XWCP    BOT    ONCB   VCM    DVDD  sky130_fd_pr__pfet_01v8_lvt  w={8.00*size}  l=0.35  ad={2.320*size}  as={2.320*size}  pd={16.0*size+0.58}  ps={16.0*size+0.58}
+
+* --------------------------------------------------------------------------
+* power-down pull-down
+* --------------------------------------------------------------------------
+* One size in every driver: bank 64 sets the fall time of some 700 ns, and
+* the small banks, done early, add little to the current that the samplers
+* carry while the top plates still track their inputs.
+XPD     BOT    PDG    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4.00  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* --------------------------------------------------------------------------
+* wire estimates
+* --------------------------------------------------------------------------
+CWEB    ENB     DVSS  1f
+CWDB    DIRB    DVSS  1f
+CWKB    PARKB   DVSS  2f
+CWSP    SELPB   DVSS  1f
+CWSN    SELNB   DVSS  1f
+CWSC    SELCB   DVSS  1f
+CWRP    REQP    DVSS  1f
+CWRN    REQN    DVSS  1f
+CWRC    REQC    DVSS  1f
+CWPB    ONPB    DVSS  2f
+CWOP    ONP     DVSS  2f
+CWNB    ONNB    DVSS  1f
+CWON    ONN     DVSS  2f
+CWCB    ONCB    DVSS  2f
+CWOC    ONC     DVSS  2f
+CWPG    PDG     DVSS  1f
+.ends sar_driver
