@@ -14,13 +14,14 @@ XDACP TOPP BP6 BP5 BP4 BP3 BP2 BP1 BP0 AVSS  sar_cdac
 XDACN TOPN BN6 BN5 BN4 BN3 BN2 BN1 BN0 AVSS  sar_cdac
 
 * P-side drivers
-XDP6 BP6 EN6 DIR6 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
-XDP5 BP5 EN5 DIR5 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
-XDP4 BP4 EN4 DIR4 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
-XDP3 BP3 EN3 DIR3 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
-XDP2 BP2 EN2 DIR2 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
-XDP1 BP1 EN1 DIR1 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
-XDP0 BP0 EN0 DIR0 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
+* Switch size follows the square root of the bank weight.
+XDP6 BP6 EN6 DIR6 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=8
+XDP5 BP5 EN5 DIR5 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=6
+XDP4 BP4 EN4 DIR4 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=4
+XDP3 BP3 EN3 DIR3 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=3
+XDP2 BP2 EN2 DIR2 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=2
+XDP1 BP1 EN1 DIR1 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=1
+XDP0 BP0 EN0 DIR0 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=1
 
 * N-side drivers
 * DIR is inverted for the N side, so TOPN moves up while TOPP moves down.
@@ -32,13 +33,13 @@ XIDIR3 DIR3 DVSS DVSS DVDD DVDD DIRN3  sky130_fd_sc_hd__inv_1
 XIDIR2 DIR2 DVSS DVSS DVDD DVDD DIRN2  sky130_fd_sc_hd__inv_1
 XIDIR1 DIR1 DVSS DVSS DVDD DVDD DIRN1  sky130_fd_sc_hd__inv_1
 XIDIR0 DIR0 DVSS DVSS DVDD DVDD DIRN0  sky130_fd_sc_hd__inv_1
-XDN6 BN6 EN6 DIRN6 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
-XDN5 BN5 EN5 DIRN5 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
-XDN4 BN4 EN4 DIRN4 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
-XDN3 BN3 EN3 DIRN3 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
-XDN2 BN2 EN2 DIRN2 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
-XDN1 BN1 EN1 DIRN1 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
-XDN0 BN0 EN0 DIRN0 PARK VREFP VCM VREFN DVDD DVSS  sar_driver
+XDN6 BN6 EN6 DIRN6 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=8
+XDN5 BN5 EN5 DIRN5 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=6
+XDN4 BN4 EN4 DIRN4 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=4
+XDN3 BN3 EN3 DIRN3 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=3
+XDN2 BN2 EN2 DIRN2 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=2
+XDN1 BN1 EN1 DIRN1 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=1
+XDN0 BN0 EN0 DIRN0 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=1
 
 * comparator and its output buffers
 XCMP  TOPP TOPN CKC PARK OUTP OUTN AVDD AVSS    sar_comparator

@@ -36,8 +36,12 @@ def main():
         ".subckt sar_cdac TOP B6 B5 B4 B3 B2 B1 B0 AVSS",
     ]
 
+    out += [
+        "",
+        f"* Units are {UNIT_SIDE:.2f} um square, 50 fF at tt, 58 fF at ss and 43 fF at ff.",
+    ]
     for bit, units in zip(range(6, -1, -1), BANKS):
-        out += ["", f"* bank {bit}, {units} units"]
+        out += ["", f"* bank {bit}, {units} unit{'s' if units > 1 else ''}"]
         for index in range(units):
             out.append(line(f"XU{bit}_{index}", "TOP", f"B{bit}", UNIT_SIDE))
 
@@ -46,11 +50,12 @@ def main():
         "* terminating capacitor",
         "* Ct + Cp should make one unit, with Cp the sampler, the comparator gate",
         "* and the top-plate routing, whose estimate sits in the parent. Cp alone",
-        "* exceeds one unit, so Ct is held at the smallest capm the rules allow.",
-        line("XCT", "TOP", "AVSS", CT_SIDE),
+        "* is 1.4 to 2.2 units, so Ct is held at the smallest capm the rules allow",
+        "* and the DAC steps are short by 0.4 to 0.8 % against the input.",
+        line("XCT", "TOP", "AVSS", CT_SIDE) + "    $ capm minimum width",
     ]
 
-    out += ["", f"* dummy ring around the {ROWS} x {COLUMNS} core"]
+    out += ["", f"* dummy ring around the {ROWS} x {COLUMNS} core, unit size so edge units match"]
     for index in range(ring):
         out.append(line(f"XD{index}", "AVSS", "AVSS", UNIT_SIDE))
 

@@ -1,16 +1,12 @@
 * ==========================================================================
 * sar_driver.spice    bottom-plate driver, VREFP VCM VREFN and park
 * ==========================================================================
-* The size parameter scales every switch and its gate driver, and is 8 6 4 3
-* 2 1 1 for banks 64 to 1. All VCM switches sit in series with the sampler
-* while tracking, and widths near the square root of the bank weight give
-* the least time constant for the total width.
 .subckt sar_driver BOT EN DIR PARK VREFP VCM VREFN DVDD DVSS size=1
 
 * --------------------------------------------------------------------------
 * input inverters
 * --------------------------------------------------------------------------
-XENP    ENB    EN     DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XENP    ENB    EN     DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26    $ minimum, one gate load each
 XENN    ENB    EN     DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 XDIP    DIRB   DIR    DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 XDIN    DIRB   DIR    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
@@ -21,7 +17,7 @@ XPKN    PARKB  PARK   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0
 * decode
 * --------------------------------------------------------------------------
 * VREFP: EN, DIRB and PARKB
-XSPP1   SELPB  EN     DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSPP1   SELPB  EN     DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26    $ minimum NAND3, not timed
 XSPP2   SELPB  DIRB   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 XSPP3   SELPB  PARKB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 XSPN1   SELPB  EN     SP1    DVSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
@@ -37,7 +33,7 @@ XSNN2   SN1    DIR    SN2    DVSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0
 XSNN3   SN2    PARKB  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 
 * VCM: ENB and PARKB
-XSCP1   SELCB  ENB    DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XSCP1   SELCB  ENB    DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26    $ minimum NAND2
 XSCP2   SELCB  PARKB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 XSCN1   SELCB  ENB    SC1    DVSS  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.19  as=0.19  pd=1.88  ps=1.88
 XSCN2   SC1    PARKB  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.19  as=0.19  pd=1.88  ps=1.88
@@ -48,7 +44,7 @@ XSCN2   SC1    PARKB  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0
 * Each switch is requested by a NOR of its own deselect and the on state of
 * the other two, taken after their last gate stage, so a switch turns on
 * only after the others have turned off.
-XRPP1   RP1    SELPB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58
+XRPP1   RP1    SELPB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58    $ three in series, so 1.50
 XRPP2   RP2    ONN    RP1    DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58
 XRPP3   REQP   ONC    RP2    DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58
 XRPN1   REQP   SELPB  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
@@ -72,39 +68,42 @@ XRCN3   REQC   ONN    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0
 * --------------------------------------------------------------------------
 * gate drivers, scaled with the switches
 * --------------------------------------------------------------------------
-XGPBP   ONPB   REQP   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w={0.50*size}  l=0.15  ad={0.145*size}  as={0.145*size}  pd={1.00*size+0.58}  ps={1.00*size+0.58}
+XGPBP   ONPB   REQP   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w={0.50*size}  l=0.15  ad={0.145*size}  as={0.145*size}  pd={1.00*size+0.58}  ps={1.00*size+0.58}    $ per size: one XWP gate
 XGPBN   ONPB   REQP   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w={0.42*size}  l=0.15  ad={0.122*size}  as={0.122*size}  pd={0.84*size+0.58}  ps={0.84*size+0.58}
-XGPP    ONP    ONPB   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XGPP    ONP    ONPB   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26    $ feedback only, minimum
 XGPN    ONP    ONPB   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-XGNBP   ONNB   REQN   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XGNBP   ONNB   REQN   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26    $ drives the scaled stage, minimum
 XGNBN   ONNB   REQN   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
-XGNP    ONN    ONNB   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w={0.84*size}  l=0.15  ad={0.244*size}  as={0.244*size}  pd={1.68*size+0.58}  ps={1.68*size+0.58}
+XGNP    ONN    ONNB   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w={0.84*size}  l=0.15  ad={0.244*size}  as={0.244*size}  pd={1.68*size+0.58}  ps={1.68*size+0.58}    $ per size: one XWN gate
 XGNN    ONN    ONNB   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w={0.42*size}  l=0.15  ad={0.122*size}  as={0.122*size}  pd={0.84*size+0.58}  ps={0.84*size+0.58}
 
-XGCBP   ONCB   REQC   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w={0.84*size}  l=0.15  ad={0.244*size}  as={0.244*size}  pd={1.68*size+0.58}  ps={1.68*size+0.58}
+XGCBP   ONCB   REQC   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w={0.84*size}  l=0.15  ad={0.244*size}  as={0.244*size}  pd={1.68*size+0.58}  ps={1.68*size+0.58}    $ per size: XWCP, 2.8 um2 a size
 XGCBN   ONCB   REQC   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w={0.42*size}  l=0.15  ad={0.122*size}  as={0.122*size}  pd={0.84*size+0.58}  ps={0.84*size+0.58}
-XGCP    ONC    ONCB   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w={0.84*size}  l=0.15  ad={0.244*size}  as={0.244*size}  pd={1.68*size+0.58}  ps={1.68*size+0.58}
+XGCP    ONC    ONCB   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w={0.84*size}  l=0.15  ad={0.244*size}  as={0.244*size}  pd={1.68*size+0.58}  ps={1.68*size+0.58}    $ per size: XWCN
 XGCN    ONC    ONCB   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w={0.42*size}  l=0.15  ad={0.122*size}  as={0.122*size}  pd={0.84*size+0.58}  ps={0.84*size+0.58}
 
-XGKP    PDG    PARKB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XGKP    PDG    PARKB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26    $ one small gate
 XGKN    PDG    PARKB  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * --------------------------------------------------------------------------
 * switches
 * --------------------------------------------------------------------------
-XWP     BOT    ONPB   VREFP  DVDD  sky130_fd_pr__pfet_01v8      w={0.50*size}  l=0.15  ad={0.145*size}  as={0.145*size}  pd={1.00*size+0.58}  ps={1.00*size+0.58}
-XWN     BOT    ONN    VREFN  DVSS  sky130_fd_pr__nfet_01v8      w={0.42*size}  l=0.15  ad={0.122*size}  as={0.122*size}  pd={0.84*size+0.58}  ps={0.84*size+0.58}
-XWCN    BOT    ONC    VCM    DVSS  sky130_fd_pr__nfet_01v8_lvt  w={2.00*size}  l=0.50  ad={0.580*size}  as={0.580*size}  pd={4.00*size+0.58}  ps={4.00*size+0.58}    $ same lvt pair as the sampler
-XWCP    BOT    ONCB   VCM    DVDD  sky130_fd_pr__pfet_01v8_lvt  w={8.00*size}  l=0.35  ad={2.320*size}  as={2.320*size}  pd={16.0*size+0.58}  ps={16.0*size+0.58}
+* The size parameter is 8 6 4 3 2 1 1 for banks 64 to 1. Every VCM switch
+* sits in series with the sampler while tracking, and widths near the square
+* root of the bank weight give the least time constant for the total width.
+XWP     BOT    ONPB   VREFP  DVDD  sky130_fd_pr__pfet_01v8      w={0.50*size}  l=0.15  ad={0.145*size}  as={0.145*size}  pd={1.00*size+0.58}  ps={1.00*size+0.58}    $ 1.4 V through a pfet, 0.03 LSB at 83 ns, ss
+XWN     BOT    ONN    VREFN  DVSS  sky130_fd_pr__nfet_01v8      w={0.42*size}  l=0.15  ad={0.122*size}  as={0.122*size}  pd={0.84*size+0.58}  ps={0.84*size+0.58}    $ 0.4 V through an nfet, 1.2 V of drive at ss
+XWCN    BOT    ONC    VCM    DVSS  sky130_fd_pr__nfet_01v8_lvt  w={3.00*size}  l=0.35  ad={0.870*size}  as={0.870*size}  pd={6.00*size+0.58}  ps={6.00*size+0.58}    $ one sampler finger pair per size
+XWCP    BOT    ONCB   VCM    DVDD  sky130_fd_pr__pfet_01v8_lvt  w={8.00*size}  l=0.35  ad={2.320*size}  as={2.320*size}  pd={16.0*size+0.58}  ps={16.0*size+0.58}    $ carries VCM at 0.9 V, as the sampler pfet
 
 * --------------------------------------------------------------------------
 * power-down pull-down
 * --------------------------------------------------------------------------
-* One size in every driver: bank 64 sets the fall time of some 700 ns, and
-* the small banks, done early, add little to the current that the samplers
-* carry while the top plates still track their inputs.
-XPD     BOT    PDG    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4.00  ad=0.12  as=0.12  pd=1.42  ps=1.42
+* One size in every driver. Bank 64 sets the fall time (400 to 460 ns from
+* VREFP to 50 mV over the corners), and the small banks, done early, add
+* little to the current that the samplers carry while the plates track.
+XPD     BOT    PDG    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4.00  ad=0.12  as=0.12  pd=1.42  ps=1.42    $ long: slow enough to track
 
 * --------------------------------------------------------------------------
 * wire estimates

@@ -1,4 +1,4 @@
-* sar_cdac testbench: top-plate parasitic Cp, unit, Ct and total in units
+* cdac_cp.sp    top-plate parasitic of sar_cdac, in units
 * ==========================================================================
 
 .include ../analog/sar_sampler.spice
@@ -122,21 +122,36 @@ if c_p_high < 0
   let ok = 0
 end
 
+* The sampled charge passes through Cp from the input level back to VCM,
+* so the gain takes Cp averaged over the input range. Code 247 sits
+* 119.5 LSB from mid-scale.
+let c_p_mean = (c_p_low + 2*c_p + c_p_high)/4
+let c_p_worst = max(c_p, max(c_p_low, c_p_high))
+let gain_err = (c_p_mean + c_ct - c_unit)/(128*c_unit)
+
 if ok > 0
   let cp_ff = c_p*1e15
   let cp_ff_0v4 = c_p_low*1e15
   let cp_ff_1v4 = c_p_high*1e15
   let cunit_ff = c_unit*1e15
   let ct_ff = c_ct*1e15
+  let cp_units = c_p_worst/c_unit
+  let cp_units_0v9 = c_p/c_unit
   let ctot_units = c_top/c_unit
   let banks_units = c_units/c_unit
+  let gain_err_pct = gain_err*100
+  let gain_err_lsb_247 = gain_err*119.5
   echo "cp_ff = $&cp_ff"
   echo "cp_ff_0v4 = $&cp_ff_0v4"
   echo "cp_ff_1v4 = $&cp_ff_1v4"
   echo "cunit_ff = $&cunit_ff"
   echo "ct_ff = $&ct_ff"
+  echo "cp_units = $&cp_units"
+  echo "cp_units_0v9 = $&cp_units_0v9"
   echo "ctot_units = $&ctot_units"
   echo "banks_units = $&banks_units"
+  echo "gain_err_pct = $&gain_err_pct"
+  echo "gain_err_lsb_247 = $&gain_err_lsb_247"
 else
   echo "error: a capacitance could not be read"
 end

@@ -49,9 +49,14 @@ let worst = 0
 
 * The second cycle is measured, so the first precharge starts from the
 * settled state of a previous decision.
-foreach sign 1 -1
-  let vplus = common + $sign*0.5m
-  let vminus = common - $sign*0.5m
+foreach polarity 1 -1
+  let sign = $polarity
+  set side = pos
+  if sign < 0
+    set side = neg
+  end
+  let vplus = common + sign*0.5m
+  let vminus = common - sign*0.5m
   alter vinp dc = $&vplus
   alter vinn dc = $&vminus
   tran 10p 300n 0 20p
@@ -60,7 +65,7 @@ foreach sign 1 -1
   let t_win = -1
   let v_lose = -1
   meas tran t_clock WHEN v(ckc)=$&half RISE=1 TD=170n
-  if $sign > 0
+  if sign > 0
     meas tran t_win WHEN v(outp)=$&half RISE=1 TD=170n
     meas tran v_lose MAX v(outn) FROM=170n TO=258n
   else
@@ -72,19 +77,31 @@ foreach sign 1 -1
     let ok = 0
   end
   if t_win < 0
-    echo "error: the expected output never rose for sign $sign"
+    echo "error: the expected output never rose for $side"
     let ok = 0
   end
   if v_lose < 0
     let ok = 0
   end
   if v_lose > half
-    echo "error: the wrong output rose for sign $sign"
+    echo "error: the wrong output rose for $side"
     let ok = 0
   end
+
+  * both outputs low in precharge, before this decision and after it
+  let both = v(outp) + v(outn)
+  let v_rest = -1
+  meas tran v_rest MAX both FROM=130n TO=175n
+  let v_after = -1
+  meas tran v_after MAX both FROM=280n TO=300n
+  if v_rest < 0 | v_after < 0 | v_rest > 0.1*supply | v_after > 0.1*supply
+    echo "error: the outputs do not rest low for $side"
+    let ok = 0
+  end
+
   let t_one = (t_win - t_clock)*1e9
   if ok > 0
-    echo "t_decide_ns_sign$sign = $&t_one"
+    echo "t_decide_ns_$side = $&t_one"
     if t_one > worst
       let worst = t_one
     end

@@ -59,16 +59,16 @@ HDIFFN  MID     0       VSENSEN  -1
 
 .control
 set num_threads=1
-save ckc xdut.rampp xdut.crossp vsensep#branch diff
 let half = supply/2
 let ok = 1
 
 * --------------------------------------------------------------------------
 * decision point from a clocked transient
 * --------------------------------------------------------------------------
-* The second decision at zero input gives the detector threshold seen by
-* the ramp, the time from the clock edge to it (the integration window) and
-* the ramp slope there.
+* The second decision at zero input gives the ramp level where the arbiter
+* sees the crossing, the time from the clock edge to it (the integration
+* window) and the ramp slope there. Every node is saved, because a save
+* list leaves .noise with no data.
 option reltol=1e-4 chgtol=1e-15
 tran 50p 300n 0 1n
 let t_clock = -1
@@ -82,19 +82,26 @@ if t_clock < 0 | t_cross < 0
   let t_clock = 0
 end
 let threshold = -1
-let slope = 0
+let v_before = -1
 meas tran threshold FIND v(xdut.rampp) AT=$&t_cross
 let t_before = t_cross - 1n
-let v_before = -1
 meas tran v_before FIND v(xdut.rampp) AT=$&t_before
 let slope = (v_before - threshold)/1n
 let window = t_cross - t_clock
-echo "window_ns = $&window"
-echo "threshold_v = $&threshold"
 if threshold < 0 | v_before < 0 | slope <= 0
   echo "error: the ramp was not measured"
   let ok = 0
+  let threshold = half
+  let slope = 1
 end
+let window_ns = window*1e9
+echo "window_ns = $&window_ns"
+echo "threshold_v = $&threshold"
+
+* carried as variables, since each analysis opens a plot of its own
+set window_s = "$&window"
+set threshold_v = "$&threshold"
+set slope_vs = "$&slope"
 
 * --------------------------------------------------------------------------
 * operating point and .noise at the decision point
@@ -104,24 +111,29 @@ end
 * weighted by the window of an integrator that runs for the measured time
 * (sinc squared), and the precharge kT/C of both capacitors is added.
 alter vclk dc = $&supply
-alter vholdp dc = $&threshold
-alter vholdn dc = $&threshold
+alter vholdp dc = $threshold_v
+alter vholdn dc = $threshold_v
 alter rholdp = 1
 alter rholdn = 1
 option sparse
 op
 let celsius = @ravdd[temp]
 let current = abs(i(vsensep))
-let capacitance = current/slope
-echo "iconv_ua = $&current*1e6"
-echo "cramp_ff = $&capacitance*1e15"
+let capacitance = current/$slope_vs
+let iconv_ua = current*1e6
+let cramp_ff = capacitance*1e15
+echo "temp_c = $&celsius"
+echo "iconv_ua = $&iconv_ua"
+echo "cramp_ff = $&cramp_ff"
+set celsius_c = "$&celsius"
+set capacitance_f = "$&capacitance"
 
 noise v(diff) vinp dec 20 1k 10g 1
 setplot noise1
 let f = frequency
 let density = inoise_spectrum
 let gain = onoise_spectrum/inoise_spectrum
-let x = pi*f*window
+let x = pi*f*$window_s
 let weight = (sin(x)/x)^2
 let last = length(f) - 1
 let upper = last - 1
@@ -129,18 +141,34 @@ let df = f[1,$&last] - f[0,$&upper]
 let area = df*(density[0,$&upper]^2*weight[0,$&upper] + density[1,$&last]^2*weight[1,$&last])/2
 let integrated = mean(area)*length(area)
 let gm = gain[0]
-let ktc = 2*boltz*(celsius + 273.15)*capacitance/(gm*window)^2
+let ktc = 2*boltz*($celsius_c + 273.15)*$capacitance_f/(gm*$window_s)^2
 let total = sqrt(integrated + ktc)*1e3
 let window_part = sqrt(integrated)*1e3
 let ktc_part = sqrt(ktc)*1e3
-echo "gm_us = $&gm*1e6"
+let gm_us = gm*1e6
+echo "gm_us = $&gm_us"
 echo "noise_window_mv = $&window_part"
 echo "noise_ktc_mv = $&ktc_part"
 
-* res_high_po must show up among the contributors
-setplot noise2
-let resistor = onoise_total_xdut.xrp1.rbody
-echo "resistor_share = $&resistor"
+* the degeneration resistors alone, weighted the same way
+let resistors = 0*f
+let resistors = resistors + v(onoise_r.xdut.xrp1.rbody)^2 + v(onoise_r.xdut.xrp1.rhead)^2
+let resistors = resistors + v(onoise_r.xdut.xrp2.rbody)^2 + v(onoise_r.xdut.xrp2.rhead)^2
+let resistors = resistors + v(onoise_r.xdut.xrp3.rbody)^2 + v(onoise_r.xdut.xrp3.rhead)^2
+let resistors = resistors + v(onoise_r.xdut.xrp4.rbody)^2 + v(onoise_r.xdut.xrp4.rhead)^2
+let resistors = resistors + v(onoise_r.xdut.xrn1.rbody)^2 + v(onoise_r.xdut.xrn1.rhead)^2
+let resistors = resistors + v(onoise_r.xdut.xrn2.rbody)^2 + v(onoise_r.xdut.xrn2.rhead)^2
+let resistors = resistors + v(onoise_r.xdut.xrn3.rbody)^2 + v(onoise_r.xdut.xrn3.rhead)^2
+let resistors = resistors + v(onoise_r.xdut.xrn4.rbody)^2 + v(onoise_r.xdut.xrn4.rhead)^2
+let referred = resistors/gain^2
+let area_r = df*(referred[0,$&upper]*weight[0,$&upper] + referred[1,$&last]*weight[1,$&last])/2
+let resistor_part = sqrt(mean(area_r)*length(area_r))*1e3
+echo "noise_resistor_mv = $&resistor_part"
+if resistor_part <= 0
+  echo "error: the degeneration resistors make no noise"
+  let ok = 0
+end
+
 if ok > 0
   echo "noise_mv = $&total"
 end

@@ -66,8 +66,9 @@ XLDN    OUTN VSS VSS DVDD DVDD CAPTN    sky130_fd_sc_hd__buf_1
 set num_threads=1
 save ckc outp outn inp inn
 
-* The two ramps are compared to tens of picoseconds, so the tolerance is
-* tightened rather than the step, which keeps a sample near 6 s.
+* A 0.5 mV input step parts the two ramps by little more than 1 mV at the
+* detectors, so reltol and chgtol are tightened. Looser values (reltol 5e-4,
+* or the default chgtol) gave extra flips or moved the offset by 0.5 mV.
 option reltol=1e-4 chgtol=1e-15
 tran 50p $&t_end 0 1n
 let half = supply/2

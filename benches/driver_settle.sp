@@ -1,4 +1,4 @@
-* sar_driver testbench: bank 64 settling, power-down pull-down, park delay
+* driver_settle.sp    bank 64 settling, pull-down and park delay
 * ==========================================================================
 
 .include ../analog/sar_sampler.spice
@@ -21,19 +21,20 @@ VVCM    vcm_src    0  {vcm}
 RREFP   vrefp_src  VREFP  100
 RREFN   vrefn_src  VREFN  100
 RVCM    vcm_src    VCM    100
-VIN     vin_src    0  {vcm}
+VIN     vin_src    0  PWL(0 {vcm} 1300n {vcm} 1301n 0.4)
 RIN     vin_src    VIN    100
 
 * --------------------------------------------------------------------------
 * digital inputs
 * --------------------------------------------------------------------------
 * Hold from 300 ns. Bank 64 goes to VREFN at 400 ns, back to VCM at
-* 1000 ns and to VREFP at 1200 ns. Tracking resumes at 1800 ns with the
-* bank still at VREFP, PARK rises at 2000 ns and falls at 6000 ns.
-VTRK    trk_src    0  PWL(0 0 10n 0 11n {vdd} 300n {vdd} 301n 0 1800n 0 1801n {vdd})
+* 1000 ns and to VREFP at 1200 ns. The input drops to 0.4 V in hold, and at
+* 2000 ns PARK rises with TRK forced high, as from mid-conversion. PARK
+* falls at 5000 ns.
+VTRK    trk_src    0  PWL(0 0 10n 0 11n {vdd} 300n {vdd} 301n 0 2000n 0 2001n {vdd})
 VEN     en_src     0  PWL(0 0 400n 0 401n {vdd} 1000n {vdd} 1001n 0 1200n 0 1201n {vdd})
 VDIR    dir_src    0  PWL(0 0 350n 0 351n {vdd} 1100n {vdd} 1101n 0)
-VPARK   park_src   0  PWL(0 0 2000n 0 2001n {vdd} 6000n {vdd} 6001n 0)
+VPARK   park_src   0  PWL(0 0 2000n 0 2001n {vdd} 5000n {vdd} 5001n 0)
 VLOW    low_src    0  0
 RTRK    trk_src    TRK    50
 REN6    en_src     EN6    50
@@ -63,7 +64,7 @@ XLDN    OUTN DVSS DVSS DVDD DVDD LOADN  sky130_fd_sc_hd__buf_1
 * park delay, loaded by both samplers
 XPRK    PARK PARKD DVDD DVSS  sar_park
 XSMPN   VIN TOPN TRK PARKD DVDD DVSS AVSS  sar_sampler
-XTOPN   TOPN AVSS  sky130_fd_pr__cap_mim_m3_1  w=56.42  l=56.42
+XTOPN   TOPN AVSS  sky130_fd_pr__cap_mim_m3_1  w=56.42  l=56.42    $ 6.4 pF, the N array at tt
 
 .csparam supply = {vdd}
 .csparam lsb = {(vrefp-vrefn)/256}
@@ -71,32 +72,35 @@ XTOPN   TOPN AVSS  sky130_fd_pr__cap_mim_m3_1  w=56.42  l=56.42
 .control
 set num_threads=1
 save v(top) v(b6) v(en6) v(park) v(parkd) v(vin)
-tran 0.1n 6500n 0 0.2n
+tran 0.1n 5500n 0 0.2n
 
 let half = supply/2
 let ok = 1
 
+* --------------------------------------------------------------------------
 * settling, read 83 ns after each enable edge at the driver's pin
+* --------------------------------------------------------------------------
 let t_refn = -1
 let t_refp = -1
-meas tran t_refn WHEN v(en6)=$&half RISE=1 TD=350n
-meas tran t_refp WHEN v(en6)=$&half RISE=2 TD=350n
+meas tran t_refn WHEN v(en6)=$&half RISE=1 TD=350n > /dev/null
+meas tran t_refp WHEN v(en6)=$&half RISE=2 TD=350n > /dev/null
 let t_read_n = t_refn + 83n
 let t_read_p = t_refp + 83n
 let v_read_n = -1
 let v_read_p = -1
 let v_final_n = -1
 let v_final_p = -1
-meas tran v_read_n FIND v(top) AT=$&t_read_n
-meas tran v_read_p FIND v(top) AT=$&t_read_p
+meas tran v_read_n FIND v(top) AT=$&t_read_n > /dev/null
+meas tran v_read_p FIND v(top) AT=$&t_read_p > /dev/null
+
 * The final value is taken some 30 time constants on, early enough that
 * junction leakage on the held plate at 125 C does not enter the figure.
 let t_from_n = t_refn + 180n
 let t_from_p = t_refp + 180n
 let t_to_n = t_refn + 200n
 let t_to_p = t_refp + 200n
-meas tran v_final_n AVG v(top) FROM=$&t_from_n TO=$&t_to_n
-meas tran v_final_p AVG v(top) FROM=$&t_from_p TO=$&t_to_p
+meas tran v_final_n AVG v(top) FROM=$&t_from_n TO=$&t_to_n > /dev/null
+meas tran v_final_p AVG v(top) FROM=$&t_from_p TO=$&t_to_p > /dev/null
 if t_refn < 0
   let ok = 0
 end
@@ -113,17 +117,19 @@ let err_n = abs(v_read_n - v_final_n)/lsb
 let err_p = abs(v_read_p - v_final_p)/lsb
 let settle_err_lsb = max(err_n, err_p)
 
+* --------------------------------------------------------------------------
 * power-down pull-down of bank 64 from VREFP, and the park delay
+* --------------------------------------------------------------------------
 let t_park = -1
 let t_bottom = -1
 let t_parkd = -1
 let t_wake = -1
 let t_parkd_fall = -1
-meas tran t_park WHEN v(park)=$&half RISE=1 TD=1900n
-meas tran t_bottom WHEN v(b6)=0.05 FALL=1 TD=1900n
-meas tran t_parkd WHEN v(parkd)=$&half RISE=1 TD=1900n
-meas tran t_wake WHEN v(park)=$&half FALL=1 TD=5900n
-meas tran t_parkd_fall WHEN v(parkd)=$&half FALL=1 TD=5900n
+meas tran t_park WHEN v(park)=$&half RISE=1 TD=1900n > /dev/null
+meas tran t_bottom WHEN v(b6)=0.05 FALL=1 TD=1900n > /dev/null
+meas tran t_parkd WHEN v(parkd)=$&half RISE=1 TD=1900n > /dev/null
+meas tran t_wake WHEN v(park)=$&half FALL=1 TD=4900n > /dev/null
+meas tran t_parkd_fall WHEN v(parkd)=$&half FALL=1 TD=4900n > /dev/null
 if t_park < 0
   let ok = 0
 end
@@ -140,20 +146,31 @@ if t_parkd_fall < t_wake
   let ok = 0
 end
 
-* how far the tracking top plate dips while the bottom plates fall
+* how far the top plate strays from its input while the bottom plates fall
 let v_dip = -1
-meas tran v_dip MIN v(top) FROM=$&t_park TO=$&t_parkd
-let top_dip_mv = (v(vin)[0] - v_dip)*1e3
+let t_dip_from = t_park + 100n
+meas tran v_dip MIN v(top) FROM=$&t_dip_from TO=$&t_parkd > /dev/null
 if v_dip < 0
+  let ok = 0
+end
+let top_dip_mv = (0.4 - v_dip)*1e3
+
+* lowest top plate over the whole power-down, AVSS is 0 V here
+let v_low = 1
+meas tran v_low MIN v(top) FROM=$&t_park TO=$&t_wake > /dev/null
+if v_low > 0.9
   let ok = 0
 end
 
 * the clamp holds the top plate at AVSS once PARKD is up
 let t_clamp_from = t_parkd + 400n
-let t_clamp_to = t_parkd + 500n
+let t_clamp_to = t_wake
 let v_parked = -1
-meas tran v_parked MAX v(top) FROM=$&t_clamp_from TO=$&t_clamp_to
+meas tran v_parked MAX v(top) FROM=$&t_clamp_from TO=$&t_clamp_to > /dev/null
 if v_parked < -0.5
+  let ok = 0
+end
+if t_clamp_from > t_clamp_to
   let ok = 0
 end
 
@@ -162,6 +179,8 @@ if ok > 0
   let parkd_delay_ns = (t_parkd - t_park)*1e9
   let parkd_wake_ns = (t_parkd_fall - t_wake)*1e9
   let park_margin = parkd_delay_ns/pd_fall_ns
+  let top_min_mv = v_low*1e3
+  let top_parked_mv = v_parked*1e3
   echo "settle_err_lsb = $&settle_err_lsb"
   echo "settle_err_refn_lsb = $&err_n"
   echo "settle_err_refp_lsb = $&err_p"
@@ -170,7 +189,7 @@ if ok > 0
   echo "parkd_wake_ns = $&parkd_wake_ns"
   echo "park_margin = $&park_margin"
   echo "top_dip_mv = $&top_dip_mv"
-  let top_parked_mv = v_parked*1e3
+  echo "top_min_mv = $&top_min_mv"
   echo "top_parked_mv = $&top_parked_mv"
 else
   echo "error: an edge or a level could not be measured"

@@ -118,7 +118,7 @@ def main():
     lines, stop, pd_rise, pd_fall = wake(8, [20, 128, 235])
     write("wake", lines, {"tstop": stop * 1e-9, "tpdrise": pd_rise * 1e-9, "tpdfall": pd_fall * 1e-9})
 
-    lines, stop, pd_rise = power_down(8, 6000.0)
+    lines, stop, pd_rise = power_down(247, 6000.0)
     write("pd", lines, {"tstop": stop * 1e-9, "tpdrise": pd_rise * 1e-9})
 
 

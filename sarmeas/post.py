@@ -50,7 +50,12 @@ def wake_figures(table, threshold, full_scale, expected):
     time = table["time"]
     pd_rise = crossings(time, table["pd"], threshold)
     pd_fall = crossings(time, table["pd"], threshold, rising=False)
-    if len(pd_rise) != 1 or len(pd_fall) != 1 or pd_fall[0] < pd_rise[0]:
+
+    # A run may open with PD high as its reset, so a fall before the pulse
+    # is that release and not part of the pulse.
+    if len(pd_rise) == 1:
+        pd_fall = pd_fall[pd_fall > pd_rise[0]]
+    if len(pd_rise) != 1 or len(pd_fall) != 1:
         raise CaptureError("the wake table needs one PD pulse")
 
     records, errors = codes_and_errors(table, threshold, full_scale, expected)

@@ -272,3 +272,36 @@ def test_rails_need_nodes_and_rails(tmp_path):
     time = np.linspace(0, 5e-6, 501)
     synthetic.write({"time": time, "avss_topp": np.zeros_like(time)}, tmp_path / "bare.txt")
     assert post.main(["pd", "--table", str(tmp_path / "bare.txt")]) == 1
+
+
+# wake after power-down
+def wake_table(pulses):
+    table = synthetic.capture(INPUTS[:3])
+    time = table["time"]
+    for start, stop in pulses:
+        table["pd"][(time >= start * synthetic.PERIOD) & (time < stop * synthetic.PERIOD)] = synthetic.VDD
+    return table
+
+
+def run_wake(tmp_path, table, capsys):
+    path = tmp_path / "wake.txt"
+    synthetic.write(table, path)
+    status = post.main(["wake", "--table", str(path), "--conversions", "3", "--vdd", "1.8", "--vrefp", "1.4", "--vrefn", "0.4"])
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures
+
+
+def test_wake_after_reset_release(tmp_path, capsys):
+    status, figures = run_wake(tmp_path, wake_table([(0.0, 0.1), (0.3, 0.6)]), capsys)
+    assert status == 0
+    assert figures["err_lsb"] == 0
+    assert figures["top_min_v"] == pytest.approx(synthetic.VCM + synthetic.centre(8) / 2, abs=1e-4)
+
+
+def test_wake_needs_one_pulse(tmp_path, capsys):
+    status, figures = run_wake(tmp_path, wake_table([(0.0, 0.1), (0.3, 0.4), (0.5, 0.6)]), capsys)
+    assert status == 1
+    assert not figures
