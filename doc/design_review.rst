@@ -32,16 +32,20 @@ The table below holds one row for each finding.
      - serious
      - Sampler and VCM switches are nfet_01v8_lvt (L = 0.5 um) with
        pfet_01v8_lvt.
-     - ``sampler_tau`` at ss (time constant at 0.4, 0.9 and 1.4 V), and the
-       convert row at ss.
+     - ``sampler_tau`` at ss reads eleven inputs from 0.4 to 1.4 V, worst
+       12.9 ns against 15 ns. The spread over input is 8.1 ns against a
+       2 ns target and is open, on the pending list, because only a
+       bootstrapped switch would close it. The convert row at ss.
    * - 2
      - A top-plate parasitic above one unit shrinks the DAC steps against
        the input, so codes 8 and 247 miss by 2 LSB.
      - serious
      - Units of about 50 fF, Cp counts everything on the top plate, and Ct
        is one unit less Cp.
-     - ``cdac_cp`` prints Cp, Ct and the total in units. dc_codes at every
-       corner.
+     - ``cdac_cp`` prints Cp, Ct and the total in units. Cp is 1.55 to
+       2.17 units (ss to ff), so this finding is still open and listed.
+       The bit_steps row reads the gain error it leaves (0.36 LSB at tt),
+       and dc_codes runs at every corner.
    * - 3
      - 1.9 mV rms of non-quantisation noise gives 47.1 dB at -0.5 dBFS.
      - minor
@@ -58,7 +62,8 @@ The table below holds one row for each finding.
      - AVDD feeds the comparator alone. Driver and sampler gate logic, the
        park delay and the interface sit on DVDD.
      - pd_current at ff. The pd bench prints the DVDD and reference-pin
-       currents beside it.
+       currents beside it. DVDD itself leaks 26.4 uA at ff, against a
+       1 uA stretch target (pd_dvdd_current), and is listed.
    * - 6
      - A planted fault in a drawn block or in a sigma row cannot fail.
      - minor
@@ -83,8 +88,11 @@ The table below holds one row for each finding.
      - The benches had no run-time budget, so CI could run past its aim.
      - serious
      - Offset read from one ramp a sample, faults aimed at short benches,
-       and the CPU time of each bench recorded.
-     - The run-time table in the README.
+       and the CPU time of each bench recorded. The whole-circuit benches
+       at three corners still keep CI past 30 minutes, which is open and
+       listed.
+     - The run-time section of the oleander_sar overview, and the CI
+       script, which prints its wall time.
    * - 10
      - Every offset term is largest at ff, 125 C.
      - minor
@@ -114,3 +122,26 @@ The table below holds one row for each finding.
      - The offset ramp spans +-16 mV in 0.5 mV steps, and a sample with
        no transition inside it gives no figure, which fails the run.
      - comp_offset.
+
+2. Departures from the plan
+---------------------------
+
+Building the blocks showed two places where the plan's figures or ports
+no longer hold. Both are built as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Plan
+     - Built
+     - Covered by
+   * - The bottom-plate pull-down takes about 700 ns.
+     - It takes 390 to 460 ns (ff to ss). The park delay of about 2 us
+       still leaves a margin of at least 4.3 times at every corner.
+     - ``driver_settle`` prints ``pd_fall_ns``, ``parkd_delay_ns``
+       and ``park_margin``.
+   * - sar_sampler ports VIN TOP TRK TRKB PARK AVDD AVSS.
+     - VIN TOP TRK PARKD DVDD DVSS AVSS. The sampler makes its own TRKB on
+       DVDD and opens on PARKD, the delayed park net of finding 11.
+     - The pd and wake benches.
