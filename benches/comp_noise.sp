@@ -152,14 +152,9 @@ echo "noise_ktc_mv = $&ktc_part"
 
 * the degeneration resistors alone, weighted the same way
 let resistors = 0*f
-let resistors = resistors + v(onoise_r.xdut.xrp1.rbody)^2 + v(onoise_r.xdut.xrp1.rhead)^2
-let resistors = resistors + v(onoise_r.xdut.xrp2.rbody)^2 + v(onoise_r.xdut.xrp2.rhead)^2
-let resistors = resistors + v(onoise_r.xdut.xrp3.rbody)^2 + v(onoise_r.xdut.xrp3.rhead)^2
-let resistors = resistors + v(onoise_r.xdut.xrp4.rbody)^2 + v(onoise_r.xdut.xrp4.rhead)^2
-let resistors = resistors + v(onoise_r.xdut.xrn1.rbody)^2 + v(onoise_r.xdut.xrn1.rhead)^2
-let resistors = resistors + v(onoise_r.xdut.xrn2.rbody)^2 + v(onoise_r.xdut.xrn2.rhead)^2
-let resistors = resistors + v(onoise_r.xdut.xrn3.rbody)^2 + v(onoise_r.xdut.xrn3.rhead)^2
-let resistors = resistors + v(onoise_r.xdut.xrn4.rbody)^2 + v(onoise_r.xdut.xrn4.rhead)^2
+foreach resistor xrp1 xrp2 xrp3 xrp4 xrn1 xrn2 xrn3 xrn4
+  let resistors = resistors + v(onoise_r.xdut.{$resistor}.rbody)^2 + v(onoise_r.xdut.{$resistor}.rhead)^2
+end
 let referred = resistors/gain^2
 let area_r = df*(referred[0,$&upper]*weight[0,$&upper] + referred[1,$&last]*weight[1,$&last])/2
 let resistor_part = sqrt(mean(area_r)*length(area_r))*1e3

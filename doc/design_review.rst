@@ -10,7 +10,9 @@ limits before any circuit existed, and a second set of cases was later
 found by reading the plan again. Every finding that held is listed below
 with its failing case, its severity, the fix that was built and the run that
 covers it. A run named here is a bench of ``signoff/oleander_sar.toml``,
-simulated on the schematic, unless the row says otherwise.
+simulated on the schematic, and its figures come from the CI run of
+2026-12-25 (``signoff run`` on a clean clone), unless the row says
+otherwise.
 
 1. Findings
 -----------
@@ -44,7 +46,8 @@ The table below holds one row for each finding.
        is one unit less Cp.
      - ``cdac_cp`` prints Cp, Ct and the total in units. Cp is 1.55 to
        2.17 units (ss to ff), so this finding is still open and listed.
-       The bit_steps row reads the gain error it leaves (0.36 LSB at tt),
+       The bit_steps row reads the gain error it leaves (0.38 LSB at tt,
+       0.60 LSB at ff),
        and dc_codes runs at every corner.
    * - 3
      - 1.9 mV rms of non-quantisation noise gives 47.1 dB at -0.5 dBFS.
