@@ -76,8 +76,8 @@ The figures come from ``driver_settle`` in the full run. PARK is the
 controller's reset, which is released through two flops on the clock after
 PD falls. PARKD follows PARK within about 40 ns, because the park delay
 empties its ramp at once, so waking needs no wait for the park delay and
-the macro is tracking within four cycles. A conversion started 4 µs after PD falls
-converts within 1 LSB at every corner (``wake``, full run).
+the macro is tracking within four cycles. A conversion started 4 µs after
+PD falls converts within 1 LSB at every corner (``wake``, full run).
 
 3. Electrical characteristics
 -----------------------------
@@ -203,8 +203,10 @@ schematic.
 Nothing is drawn, so the area is an estimate. The two MIM arrays hold 358
 units of 4.85 µm square, about 12 900 µm² at a 6 µm pitch. The comparator
 needs about 2 500 µm² (two 75 fF ramp capacitors and 1 370 µm² of
-res_high_po), and the samplers, drivers and park delay about 1 500 µm². A
-Yosys synthesis of the controller onto sky130_fd_sc_hd at tt gives
+res_high_po), and the samplers, drivers and park delay are allowed about
+1 500 µm², a rough figure that was not summed device by device. A Yosys
+synthesis of the controller (synth and abc onto the tt Liberty of
+sky130_fd_sc_hd, run on 2026-12-25 outside CI) gives
 1 660 µm² of cells, about 2 400 µm² when placed at 70 % utilisation. With
 half as much again for wiring and guard rings the macro needs about
 0.03 mm².

@@ -37,7 +37,7 @@ CLK START PD ─► sar_ctrl ── TRK PARK EN[6:0] DIR[6:0] CKC ◄───�
 | sar_sampler (×2) | analog/sar_sampler.spice      | lvt transmission gate, half-size dummy, top-plate clamp |
 | sar_cdac (×2)    | analog/sar_cdac.spice         | 127 MIM units of 50 fF in banks 64 to 1, Ct, dummy ring (written by sar_cdac.py) |
 | sar_driver (×14) | analog/sar_driver.spice       | VREFP, VREFN and VCM switches, break-before-make, slow pull-down in PD |
-| sar_park         | analog/sar_park.spice         | clockless delay from PARK to PARKD, about 2 µs |
+| sar_park         | analog/sar_park.spice         | clockless delay from PARK to PARKD, about 2 µs (driver_settle, full run) |
 | sar_comparator   | analog/sar_comparator.spice   | two voltage-to-time converters, NAND arbiter, metastability filter |
 | sar_analog       | analog/sar_analog.spice       | the leaves above and sky130_fd_sc_hd buffers at the controller |
 | sar_ctrl         | rtl/sar_ctrl.sv               | twelve-cycle conversion, asynchronous PD with a two-flop release |
@@ -134,7 +134,8 @@ time bounds a run's CPU time from above.
 
 The full run took 46 minutes of wall time on eight cores, with four runs
 stopped at the tool's 30-minute time-out. conv and dc8 now have a
-90-minute time-out, so CI runs longer than that, against an aim of
+90-minute time-out. The CI run of 2026-12-25 on a clean clone of main
+took 2810 s (47 minutes) of wall time on eight cores, against an aim of
 30 minutes. The CI script prints its own wall time on its last line.
 
 ## 5. Tools and commands
@@ -144,8 +145,9 @@ and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off
 tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 While rows stay open it ends in SIGNOFF OPEN.
 
-Eight DC inputs are converted on the whole circuit at the typical corner,
-in about 20 CPU-minutes, by
+Eight DC inputs are converted on the whole circuit at the typical corner
+by the command below, which runs dc8 at tt. That run took 29 minutes of
+wall time in the full run.
 
 ```
 make convert
