@@ -14,7 +14,7 @@ CCOMPN COMPN DVSS  2f    $ pin load estimate
 * input bridges
 AIN [%vd(CLK DVSS) %vd(START DVSS) %vd(PD DVSS) %vd(COMPP DVSS) %vd(COMPN DVSS)]
 +   [clk_d start_d pd_d compp_d compn_d] input_bridge
-.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+.model input_bridge adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=50p fall_delay=50p
 
 * controller, one vector each way
 ACTRL [clk_d start_d pd_d compp_d compn_d]
@@ -34,7 +34,7 @@ AOUT [trk_d park_d ckc_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d
 +    [trk_a park_a ckc_a en6_a en5_a en4_a en3_a en2_a en1_a en0_a
 +     dir6_a dir5_a dir4_a dir3_a dir2_a dir1_a dir0_a
 +     d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a eoc_a] output_bridge
-.model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
+.model output_bridge dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} input_load=1f t_rise=100p t_fall=100p
 
 * output buffers
 XTRK  trk_a  DVSS DVSS DVDD DVDD TRK  sky130_fd_sc_hd__buf_2

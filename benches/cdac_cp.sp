@@ -10,8 +10,9 @@
 * supplies and references
 * --------------------------------------------------------------------------
 VDD     vdd_src    0  {vdd}
+VDVDD   dvdd_src   0  {dvdd}
 RAVDD   vdd_src    AVDD   1
-RDVDD   vdd_src    DVDD   1
+RDVDD   dvdd_src   DVDD   1
 RAVSS   0          AVSS   1
 RDVSS   0          DVSS   1
 VREFP   vrefp_src  0  {vrefp}

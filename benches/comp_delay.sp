@@ -6,14 +6,14 @@
 * --------------------------------------------------------------------------
 VAVDD   AVDD_S  0       {vdd}
 RAVDD   AVDD_S  AVDD    1
-VDVDD   DVDD_S  0       {vdd}
+VDVDD   DVDD_S  0       {dvdd}
 RDVDD   DVDD_S  DVDD    1
 VSS     VSS     0       0
 
 * --------------------------------------------------------------------------
 * clock, 6 MHz, high for the first half of each cycle
 * --------------------------------------------------------------------------
-VCLK    CLK_S   0       PULSE(0 {vdd} 10n 1n 1n 82.3n 166.7n)
+VCLK    CLK_S   0       PULSE(0 {dvdd} 10n 1n 1n 82.3n 166.7n)
 RCLK    CLK_S   CLK     50
 XCKBUF  CLK VSS VSS DVDD DVDD CKC        sky130_fd_sc_hd__buf_2
 
@@ -38,12 +38,14 @@ XLDP    OUTP VSS VSS DVDD DVDD CAPTP    sky130_fd_sc_hd__buf_1
 XLDN    OUTN VSS VSS DVDD DVDD CAPTN    sky130_fd_sc_hd__buf_1
 
 .csparam supply = {vdd}
+.csparam digital = {dvdd}
 .csparam common = {vcm}
 
 .control
 set num_threads=1
 save ckc outp outn
 let half = supply/2
+let clock_half = digital/2
 let ok = 1
 let worst = 0
 
@@ -64,7 +66,7 @@ foreach polarity 1 -1
   let t_clock = -1
   let t_win = -1
   let v_lose = -1
-  meas tran t_clock WHEN v(ckc)=$&half RISE=1 TD=170n
+  meas tran t_clock WHEN v(ckc)=$&clock_half RISE=1 TD=170n
   if sign > 0
     meas tran t_win WHEN v(outp)=$&half RISE=1 TD=170n
     meas tran v_lose MAX v(outn) FROM=170n TO=258n

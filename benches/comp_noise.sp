@@ -6,14 +6,14 @@
 * --------------------------------------------------------------------------
 VAVDD   AVDD_S  0       {vdd}
 RAVDD   AVDD_S  AVDD    1
-VDVDD   DVDD_S  0       {vdd}
+VDVDD   DVDD_S  0       {dvdd}
 RDVDD   DVDD_S  DVDD    1
 VSS     VSS     0       0
 
 * --------------------------------------------------------------------------
 * clock, 6 MHz, held high for the operating point
 * --------------------------------------------------------------------------
-VCLK    CLK_S   0       DC 0 PULSE(0 {vdd} 10n 1n 1n 82.3n 166.7n)
+VCLK    CLK_S   0       DC 0 PULSE(0 {dvdd} 10n 1n 1n 82.3n 166.7n)
 RCLK    CLK_S   CLK     50
 XCKBUF  CLK VSS VSS DVDD DVDD CKC        sky130_fd_sc_hd__buf_2
 
@@ -56,6 +56,7 @@ HDIFFP  DIFF    MID     VSENSEP  1
 HDIFFN  MID     0       VSENSEN  -1
 
 .csparam supply = {vdd}
+.csparam digital = {dvdd}
 
 .control
 set num_threads=1
@@ -110,7 +111,7 @@ set slope_vs = "$&slope"
 * the threshold with the clock high. The input-referred density is then
 * weighted by the window of an integrator that runs for the measured time
 * (sinc squared), and the precharge kT/C of both capacitors is added.
-alter vclk dc = $&supply
+alter vclk dc = $&digital
 alter vholdp dc = $threshold_v
 alter vholdn dc = $threshold_v
 alter rholdp = 1

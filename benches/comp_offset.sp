@@ -6,7 +6,7 @@
 * --------------------------------------------------------------------------
 VAVDD   AVDD_S  0       {vdd}
 RAVDD   AVDD_S  AVDD    1
-VDVDD   DVDD_S  0       {vdd}
+VDVDD   DVDD_S  0       {dvdd}
 RDVDD   DVDD_S  DVDD    1
 VSS     VSS     0       0
 
@@ -15,7 +15,7 @@ VSS     VSS     0       0
 * --------------------------------------------------------------------------
 .param period  = 166.7n
 .param cycles  = 66
-VCLK    CLK_S   0       PULSE(0 {vdd} 10n 1n 1n 82.3n {period})
+VCLK    CLK_S   0       PULSE(0 {dvdd} 10n 1n 1n 82.3n {period})
 RCLK    CLK_S   CLK     50
 XCKBUF  CLK VSS VSS DVDD DVDD CKC        sky130_fd_sc_hd__buf_2
 

@@ -11,8 +11,9 @@
 * supplies and references
 * --------------------------------------------------------------------------
 VDD     vdd_src    0  {vdd}
+VDVDD   dvdd_src   0  {dvdd}
 RAVDD   vdd_src    AVDD   1
-RDVDD   vdd_src    DVDD   1
+RDVDD   dvdd_src   DVDD   1
 RAVSS   0          AVSS   1
 RDVSS   0          DVSS   1
 VREFP   vrefp_src  0  {vrefp}
@@ -31,10 +32,10 @@ RIN     vin_src    VIN    100
 * 1000 ns and to VREFP at 1200 ns. The input drops to 0.4 V in hold, and at
 * 2000 ns PARK rises with TRK forced high, as from mid-conversion. PARK
 * falls at 5000 ns.
-VTRK    trk_src    0  PWL(0 0 10n 0 11n {vdd} 300n {vdd} 301n 0 2000n 0 2001n {vdd})
-VEN     en_src     0  PWL(0 0 400n 0 401n {vdd} 1000n {vdd} 1001n 0 1200n 0 1201n {vdd})
-VDIR    dir_src    0  PWL(0 0 350n 0 351n {vdd} 1100n {vdd} 1101n 0)
-VPARK   park_src   0  PWL(0 0 2000n 0 2001n {vdd} 5000n {vdd} 5001n 0)
+VTRK    trk_src    0  PWL(0 0 10n 0 11n {dvdd} 300n {dvdd} 301n 0 2000n 0 2001n {dvdd})
+VEN     en_src     0  PWL(0 0 400n 0 401n {dvdd} 1000n {dvdd} 1001n 0 1200n 0 1201n {dvdd})
+VDIR    dir_src    0  PWL(0 0 350n 0 351n {dvdd} 1100n {dvdd} 1101n 0)
+VPARK   park_src   0  PWL(0 0 2000n 0 2001n {dvdd} 5000n {dvdd} 5001n 0)
 VLOW    low_src    0  0
 RTRK    trk_src    TRK    50
 REN6    en_src     EN6    50

@@ -4,7 +4,7 @@
 
 * supplies through 1 ohm
 VAVDD  avdd_src  0  {vdd}
-VDVDD  dvdd_src  0  {vdd}
+VDVDD  dvdd_src  0  {dvdd}
 VAVSS  avss_src  0  0
 VDVSS  dvss_src  0  0
 RAVDD  avdd_src  AVDD  1
@@ -26,7 +26,7 @@ RINN    vinn_src   VINN   100
 RCLK    clk_src    CLK    50
 RSTART  start_src  START  50
 RPD     pd_src     PD     50
-VCLK    clk_src    0  PULSE(0 {vdd} 50n 1n 1n 82.33n 166.67n)
+VCLK    clk_src    0  PULSE(0 {dvdd} 50n 1n 1n 82.33n 166.67n)
 
 * macro
 XDUT AVDD AVSS DVDD DVSS VINP VINN VREFP VREFN VCM CLK START PD

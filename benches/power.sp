@@ -8,6 +8,7 @@
 .include stim_power.spice
 
 .csparam supply = {vdd}
+.csparam digital = {dvdd}
 .csparam refp = {vrefp}
 .csparam refn = {vrefn}
 .csparam common = {vcm}
@@ -27,7 +28,7 @@ meas tran ivcm AVG i(vvcm) from=$&tfrom to=$&tto
 * Source power is -V*I. The reference pins sink as well as source, so
 * each is counted with its sign and the sum is what the bench delivers.
 let avdd_uw = -iavdd*supply*1e6
-let dvdd_uw = -idvdd*supply*1e6
+let dvdd_uw = -idvdd*digital*1e6
 let vrefp_uw = -ivrefp*refp*1e6
 let vrefn_uw = -ivrefn*refn*1e6
 let vcm_uw = -ivcm*common*1e6

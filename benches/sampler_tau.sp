@@ -10,8 +10,9 @@
 * supplies and references
 * --------------------------------------------------------------------------
 VDD     vdd_src    0  {vdd}
+VDVDD   dvdd_src   0  {dvdd}
 RAVDD   vdd_src    AVDD   1
-RDVDD   vdd_src    DVDD   1
+RDVDD   dvdd_src   DVDD   1
 RAVSS   0          AVSS   1
 RDVSS   0          DVSS   1
 VREFP   vrefp_src  0  {vrefp}
@@ -34,7 +35,7 @@ RIN     vin_src    VIN    100
 * --------------------------------------------------------------------------
 * digital inputs
 * --------------------------------------------------------------------------
-VTRK    trk_src    0  PWL(0 0 10n 0 11n {vdd})
+VTRK    trk_src    0  PWL(0 0 10n 0 11n {dvdd})
 RTRK    trk_src    TRK    50
 VLOW    low_src    0  0
 RPARKD  low_src    PARKD  50

@@ -48,9 +48,9 @@ def input_sources(codes, openings):
 def digital(high_at_zero, toggles):
     """A pin that starts low or high and toggles at the given times."""
     high = high_at_zero
-    points = [(0.0, "{vdd}" if high else "0")]
+    points = [(0.0, "{dvdd}" if high else "0")]
     for time in toggles:
-        points += [(time, "{vdd}" if high else "0"), (time + EDGE, "0" if high else "{vdd}")]
+        points += [(time, "{dvdd}" if high else "0"), (time + EDGE, "0" if high else "{dvdd}")]
         high = not high
     return pwl(points)
 

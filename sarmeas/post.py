@@ -112,7 +112,7 @@ def main(argv=None):
     parser.add_argument("--conversions", type=int, default=0)
     parser.add_argument("--last", type=float, default=1e-6, help="pd: stretch judged at the end, s")
     parser.add_argument("--steps", action="store_true", help="also judge every bit's top-plate step")
-    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--dvdd", type=float, help="digital supply, default: SIGNOFF_DVDD")
     parser.add_argument("--vrefp", type=float)
     parser.add_argument("--vrefn", type=float)
     options = parser.parse_args(argv)
@@ -127,7 +127,7 @@ def main(argv=None):
         if options.bench == "pd":
             rail_figures(read_table(table_path, required=RAILS), options.last)
             return 0
-        threshold = 0.5 * corner_value(options.vdd, "vdd")
+        threshold = 0.5 * corner_value(options.dvdd, "dvdd")
         full_scale = corner_value(options.vrefp, "vrefp") - corner_value(options.vrefn, "vrefn")
 
         columns = DIGITAL + ["vinp_src", "vinn_src"]

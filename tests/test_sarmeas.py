@@ -18,7 +18,7 @@ INPUTS = [synthetic.centre(code) for code in (8, 247, 128, 127, 40, 215)]
 def run_post(tmp_path, table, capsys, *arguments):
     path = tmp_path / "conv.txt"
     synthetic.write(table, path)
-    status = post.main(["conv", "--table", str(path), "--vdd", "1.8", "--vrefp", "1.4", "--vrefn", "0.4", *arguments])
+    status = post.main(["conv", "--table", str(path), "--dvdd", "1.8", "--vrefp", "1.4", "--vrefn", "0.4", *arguments])
     figures = {}
     for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")
@@ -138,7 +138,7 @@ def test_truncated_at_line_end_loses_conversions(tmp_path, capsys):
     synthetic.write(synthetic.capture(INPUTS), path)
     lines = path.read_text().splitlines(keepends=True)
     path.write_text("".join(lines[: len(lines) * 2 // 3]))
-    status = post.main(["conv", "--table", str(path), "--conversions", "6", "--vdd", "1.8", "--vrefp", "1.4", "--vrefn", "0.4"])
+    status = post.main(["conv", "--table", str(path), "--conversions", "6", "--dvdd", "1.8", "--vrefp", "1.4", "--vrefn", "0.4"])
     assert status == 1
     assert "max_err_lsb" not in capsys.readouterr().out
 
@@ -161,8 +161,8 @@ def test_missing_column(tmp_path):
         read_table(path, required=["clk", "eoc", "trk"])
 
 
-def test_no_vdd_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+def test_no_dvdd_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DVDD", raising=False)
     path = tmp_path / "conv.txt"
     synthetic.write(synthetic.capture(INPUTS), path)
     assert post.main(["conv", "--table", str(path), "--conversions", "6", "--vrefp", "1.4", "--vrefn", "0.4"]) == 1
@@ -286,7 +286,7 @@ def wake_table(pulses):
 def run_wake(tmp_path, table, capsys):
     path = tmp_path / "wake.txt"
     synthetic.write(table, path)
-    status = post.main(["wake", "--table", str(path), "--conversions", "3", "--vdd", "1.8", "--vrefp", "1.4", "--vrefn", "0.4"])
+    status = post.main(["wake", "--table", str(path), "--conversions", "3", "--dvdd", "1.8", "--vrefp", "1.4", "--vrefn", "0.4"])
     figures = {}
     for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")
