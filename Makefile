@@ -4,16 +4,17 @@
 
 # Paths are taken from the folder that make runs in, so a run folder with
 # links to rtl/ builds into its own build/.
-BUILD     ?= build
-VERILATOR ?= verilator
-CXX       ?= g++
+BUILD      ?= build
+VERILATOR  ?= verilator
+CXX        ?= g++
+PYTHON_EXE ?= python3
 
 # Flags from the caller's environment never reach the C++ compile, to
 # keep out -march=native, which gcc 12.2 miscompiles on some hosts.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all cosim stimulus test convert clean
-all: cosim stimulus
+.PHONY: all cosim stimulus layout test convert clean
+all: cosim stimulus layout
 
 # ==========================================================================
 # Controller for d_cosim
@@ -43,7 +44,7 @@ $(COSIM)/sar_ctrl_cosim.so: $(CTRL_RTL) $(SHIM)
 	$(VERILATOR) $(VL_FLAGS) --build --exe -j 2 $(SHIM) $(CTRL_RTL)
 	$(CXX) -shared -o $@.partial $(COSIM_OBJ)/verilator_shim.o $(COSIM_OBJ)/verilated.o \
 	    $(COSIM_OBJ)/verilated_threads.o $(COSIM_OBJ)/Vlng__ALL.a -pthread -latomic
-	mv $@.partial $@
+	mv $(@:.gds=.partial.gds) $@
 
 # ==========================================================================
 # Testbench stimulus
@@ -57,6 +58,19 @@ $(STIMULUS) &: benches/sar_stimulus.py
 	python3 benches/sar_stimulus.py
 
 # ==========================================================================
+# Comparator layout
+# ==========================================================================
+
+LAYOUT := $(BUILD)/layout/sar_comparator.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/sar_comparator.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/sar_comparator.py $(@:.gds=.partial.gds)
+	mv $(@:.gds=.partial.gds) $@
+
+# ==========================================================================
 # Tests and a quick conversion
 # ==========================================================================
 
@@ -67,4 +81,4 @@ convert: cosim stimulus
 	signoff sim signoff/oleander_sar.toml dc8 --corner tt
 
 clean:
-	rm -rf $(BUILD)/cosim
+	rm -rf $(BUILD)/cosim $(BUILD)/layout
