@@ -91,32 +91,4 @@ XFPN    OUTP   GATEP  AVSS   AVSS  sky130_fd_pr__nfet_01v8     w=0.50  l=0.15  a
 XFNP    OUTN   GATEN  GATEP  AVDD  sky130_fd_pr__pfet_01v8_hvt w=1.00  l=0.50  ad=0.290 as=0.290 pd=2.58   ps=2.58
 XFNN    OUTN   GATEN  AVSS   AVSS  sky130_fd_pr__nfet_01v8     w=0.50  l=0.15  ad=0.145 as=0.145 pd=1.58   ps=1.58
 
-* --------------------------------------------------------------------------
-* wire estimates
-* --------------------------------------------------------------------------
-CWRAMPP   RAMPP   AVSS  3f
-CWRAMPN   RAMPN   AVSS  3f
-CWSRCP    SRCP    AVSS  2f
-CWSRCN    SRCN    AVSS  2f
-CWDEGP1   DEGP1   AVSS  1f
-CWDEGP2   DEGP2   AVSS  1f
-CWDEGP3   DEGP3   AVSS  1f
-CWDEGN1   DEGN1   AVSS  1f
-CWDEGN2   DEGN2   AVSS  1f
-CWDEGN3   DEGN3   AVSS  1f
-CWTAILP   TAILP   AVSS  2f
-CWTAILN   TAILN   AVSS  2f
-CWDETP    DETP    AVSS  2f
-CWDETN    DETN    AVSS  2f
-CWDETBP   DETBP   AVSS  1f
-CWDETBN   DETBN   AVSS  1f
-CWCROSSP  CROSSP  AVSS  2f
-CWCROSSN  CROSSN  AVSS  2f
-CWGATEP   GATEP   AVSS  2f
-CWGATEN   GATEN   AVSS  2f
-CWSTKP    STKP    AVSS  0.5f
-CWSTKN    STKN    AVSS  0.5f
-CWOUTP    OUTP    AVSS  3f
-CWOUTN    OUTN    AVSS  3f
-CWPARKB   PARKB   AVSS  2f
 .ends sar_comparator

@@ -199,130 +199,175 @@ def ring(draw, x1, y1, x2, y2, implant, rail_bottom, rail_top):
 # Placement
 # ==========================================================================
 
-def converter(side, mirror):
-    """Precharge, park, tail and detector of one converter, in x order."""
-    s = side
-    devices = [
-        Device(f"PRE{s}",  "phvt", 1.00, 0.50, "AVDD",  "CKC",   f"RAMP{s}"),
-        Device(f"PARK{s}", "phvt", 0.50, 0.50, "AVDD",  "PARKB", f"SRC{s}"),
-        Device(f"TAIL{s}", "nfet", 2.00, 0.50, "AVSS",  "CKC",   f"TAIL{s}"),
-        Device(f"TH{s}P",  "pfet", 8.00, 0.50, "AVDD",  f"RAMP{s}", f"DET{s}"),
-        Device(f"TH{s}N",  "nfet", 1.00, 2.00, "AVSS",  f"RAMP{s}", f"DET{s}"),
-        Device(f"I2{s}P",  "phvt", 0.42, 0.15, "AVDD",  f"DET{s}",  f"DETB{s}"),
-        Device(f"I2{s}N",  "nfet", 1.00, 0.15, "AVSS",  f"DET{s}",  f"DETB{s}"),
-        Device(f"I3{s}P",  "phvt", 1.00, 0.15, "AVDD",  f"DETB{s}", f"CROSS{s}"),
-        Device(f"I3{s}N",  "nfet", 0.50, 0.15, "AVSS",  f"DETB{s}", f"CROSS{s}"),
-    ]
-    return devices[::-1] if mirror else devices
+# The P converter is drawn left of an axis and the N converter is its
+# mirror image, so every P net and its N twin see the same wiring.
+def twin(net):
+    if net.startswith(("DEGP", "DEGN")):
+        return net[:3] + ("N" if net[3] == "P" else "P") + net[4:]
+    if net in ("AVDD", "AVSS", "CKC", "PARK", "PARKB"):
+        return net
+    return net[:-1] + ("N" if net[-1] == "P" else "P")
 
 
-def inputs():
-    """Input pair as dummy, A, B, B, A, dummy, each half of the schematic width."""
-    a = ("RAMPP", "INP", "SRCP")
-    b = ("RAMPN", "INN", "SRCN")
-    dummy = Device("DUMMY", "nlvt", 5.0, 1.5, "AVSS", "AVSS", "AVSS")
+def mirrored(device):
+    left, gate, right = device.nets
+    return Device(twin(device.name), device.kind, device.w, device.l,
+                  twin(right), twin(gate), twin(left))
+
+
+def half():
+    """Left half from the outer edge to the axis."""
+    a = ("SRCP", "INP", "RAMPP")
+    b = ("SRCN", "INN", "RAMPN")
     return [
-        dummy,
-        Device("INP", "nlvt", 5.0, 1.5, a[2], a[1], a[0]),
-        Device("INN", "nlvt", 5.0, 1.5, b[2], b[1], b[0]),
-        Device("INN", "nlvt", 5.0, 1.5, b[0], b[1], b[2]),
-        Device("INP", "nlvt", 5.0, 1.5, a[0], a[1], a[2]),
-        dummy,
+        Device("PARKP", "phvt", 0.50, 0.50, "AVDD",   "PARKB",  "SRCP"),
+        Device("PREP",  "phvt", 1.00, 0.50, "AVDD",   "CKC",    "RAMPP"),
+        Device("TAILP", "nfet", 2.00, 0.50, "AVSS",   "CKC",    "TAILP"),
+        Device("THPP",  "pfet", 8.00, 0.50, "AVDD",   "RAMPP",  "DETP"),
+        Device("THPN",  "nfet", 1.00, 2.00, "AVSS",   "RAMPP",  "DETP"),
+        Device("I2PP",  "phvt", 0.42, 0.15, "AVDD",   "DETP",   "DETBP"),
+        Device("I2PN",  "nfet", 1.00, 0.15, "AVSS",   "DETP",   "DETBP"),
+        Device("I3PP",  "phvt", 1.00, 0.15, "AVDD",   "DETBP",  "CROSSP"),
+        Device("I3PN",  "nfet", 0.50, 0.15, "AVSS",   "DETBP",  "CROSSP"),
+        Device("GPP1",  "phvt", 1.00, 0.15, "AVDD",   "CROSSP", "GATEP"),
+        Device("GPN1",  "nfet", 1.00, 0.15, "STKP",   "CROSSP", "GATEP"),
+        Device("GPP2",  "phvt", 1.00, 0.15, "AVDD",   "GATEN",  "GATEP"),
+        Device("GPN2",  "nfet", 1.00, 0.15, "AVSS",   "GATEN",  "STKP"),
+        Device("FPP",   "phvt", 1.00, 0.50, "GATEN",  "GATEP",  "OUTP"),
+        Device("FPN",   "nfet", 0.50, 0.15, "AVSS",   "GATEP",  "OUTP"),
+        # input pair, A B B A here and B A A B in the mirror, each a
+        # quarter of the schematic width
+        Device("DUMMY", "nlvt", 2.50, 1.50, "AVSS",   "AVSS",   "AVSS"),
+        Device("INP",   "nlvt", 2.50, 1.50, *a),
+        Device("INN",   "nlvt", 2.50, 1.50, *b),
+        Device("INN",   "nlvt", 2.50, 1.50, *b[::-1]),
+        Device("INP",   "nlvt", 2.50, 1.50, *a[::-1]),
     ]
 
 
-def logic():
-    """Park inverter, NAND arbiter and metastability filter."""
-    return [
-        Device("PKP",  "phvt", 0.50, 0.50, "AVDD",  "PARK",   "PARKB"),
-        Device("PKN",  "nfet", 0.42, 0.15, "AVSS",  "PARK",   "PARKB"),
-        Device("GPP1", "phvt", 1.00, 0.15, "AVDD",  "CROSSP", "GATEP"),
-        Device("GPN1", "nfet", 1.00, 0.15, "STKP",  "CROSSP", "GATEP"),
-        Device("GPP2", "phvt", 1.00, 0.15, "AVDD",  "GATEN",  "GATEP"),
-        Device("GPN2", "nfet", 1.00, 0.15, "AVSS",  "GATEN",  "STKP"),
-        Device("GNP1", "phvt", 1.00, 0.15, "AVDD",  "CROSSN", "GATEN"),
-        Device("GNN1", "nfet", 1.00, 0.15, "STKN",  "CROSSN", "GATEN"),
-        Device("GNP2", "phvt", 1.00, 0.15, "AVDD",  "GATEP",  "GATEN"),
-        Device("GNN2", "nfet", 1.00, 0.15, "AVSS",  "GATEP",  "STKN"),
-        Device("FPP",  "phvt", 1.00, 0.50, "GATEN", "GATEP",  "OUTP"),
-        Device("FPN",  "nfet", 0.50, 0.15, "AVSS",  "GATEP",  "OUTP"),
-        Device("FNP",  "phvt", 1.00, 0.50, "GATEP", "GATEN",  "OUTN"),
-        Device("FNN",  "nfet", 0.50, 0.15, "AVSS",  "GATEN",  "OUTN"),
-    ]
+PARK_INVERTER = [
+    Device("PKN", "nfet", 0.42, 0.15, "PARKB", "PARK", "AVSS"),
+    Device("PKP", "phvt", 0.50, 0.50, "AVDD",  "PARK", "PARKB"),
+]
 
-
-# Each pair of tracks is nested about the middle, so a P net and its N twin
-# see mirrored neighbours, and both get the same length.
+# Channel tracks from the n row up. A pair is twisted at the axis: the P
+# net runs on the lower track left of it and on the upper one right of it.
+# A single P name holds the P net on the left and its twin on the right.
 TRACKS = [
-    "CKC", "PARKB", "INP", "SRCP", "TAILP", "RAMPP", "DETP", "DETBP",
-    "CROSSP", "GATEP", "STKP", "OUTP", "OUTN", "STKN", "GATEN", "CROSSN",
-    "DETBN", "DETN", "RAMPN", "TAILN", "SRCN", "INN", "PARK",
+    ("CKC",),
+    ("INP", "INN"),
+    ("TAILP",),
+    ("SRCP", "SRCN"),
+    ("DETBP",),
+    ("RAMPP", "RAMPN"),
+    ("DETP",),
+    ("CROSSP",),
+    ("GATEP", "GATEN"),
+    ("STKP",),
+    ("OUTP",),
+    ("PARKB",),
+    ("PARK",),
 ]
 
 
-def twin(net):
-    if net.endswith("P") and net[:-1] + "N" in TRACKS and net != "INP":
-        return net[:-1] + "N"
-    if net.endswith("N") and net[:-1] + "P" in TRACKS and net != "INN":
-        return net[:-1] + "P"
-    if net in ("INP", "INN"):
-        return "INN" if net == "INP" else "INP"
-    return net
+def channel_map(channel):
+    """Track y of each net on each side of the axis."""
+    lookup = {"left": {}, "right": {}}
+    twists = []
+    row = 0
+    for entry in TRACKS:
+        low = channel + row * PITCH
+        if len(entry) == 2:
+            high = low + PITCH
+            lookup["left"][entry[0]] = lookup["right"][entry[0]] = None
+            lookup["left"][entry[0]], lookup["left"][entry[1]] = low, high
+            lookup["right"][entry[1]], lookup["right"][entry[0]] = low, high
+            twists.append((entry[0], entry[1], low, high))
+            row += 2
+        else:
+            net = entry[0]
+            lookup["left"][net] = low
+            lookup["right"][twin(net)] = low
+            row += 1
+    return lookup, twists, channel + row * PITCH
+
+
+def twist(draw, axis, low, high):
+    """Crossover of a twisted pair: the lower-left net climbs on third
+    metal, the upper-left one drops on first metal."""
+    a, c = axis - 0.6, axis + 0.6
+    via2(draw, a, low)
+    draw.box("met3", a - 0.2, low - 0.2, a + 0.2, high + 0.2)
+    draw.box("met3", a - 0.2, high - 0.2, c + 0.2, high + 0.2)
+    via2(draw, c, high)
+    via1(draw, axis, high)
+    draw.box("met1", axis - 0.13, low, axis + 0.13, high)
+    via1(draw, axis, low)
 
 
 # ==========================================================================
 # Degeneration resistors
 # ==========================================================================
 
-# Segments from the top row down, as (left end, right end). The order
-# P N N P P N N P puts both chains on one centroid.
+# Eight vertical segments, A B B A B A A B from the left. Each is
+# (position, top end, bottom end). The P chain runs 0, 5, 6, 3 and the N
+# chain is its mirror.
 SEGMENTS = [
-    ("SRCP",  "DEGP1"), ("SRCN",  "DEGN1"), ("DEGN2", "DEGN1"), ("DEGP2", "DEGP1"),
-    ("DEGP2", "DEGP3"), ("DEGN2", "DEGN3"), ("TAILN", "DEGN3"), ("TAILP", "DEGP3"),
+    (0, "SRCP",  "DEGP1"), (5, "DEGP2", "DEGP1"), (6, "DEGP2", "DEGP3"), (3, "TAILP", "DEGP3"),
+    (7, "SRCN",  "DEGN1"), (2, "DEGN2", "DEGN1"), (1, "DEGN2", "DEGN3"), (4, "TAILN", "DEGN3"),
 ]
 RES_W     = 2.85
 RES_L     = 60.0
 RES_PITCH = 4.05
 HEAD      = 2.16
+# bottom jumpers, nearest first
+LEVELS    = ["DEGP3", "DEGN3", "DEGP1", "DEGN1"]
 
 
-def head(draw, x1, y):
-    """Contact head from x1, 2.16 um long, with four 2 um licon slots."""
-    x2 = x1 + HEAD
+def head(draw, x, y1):
+    """Contact head from y1 up, 2.16 um long, with four 2 um licon slots."""
+    y2 = y1 + HEAD
     for k in range(4):
-        slot = y - 1.065 + k * 0.71
-        draw.box("licon", x1 + 0.08, slot - 0.095, x2 - 0.08, slot + 0.095)
-    draw.box("li", x1, y - RES_W / 2, x2, y + RES_W / 2)
-    for row in range(7):
-        for col in range(5):
-            draw.square("mcon", x1 + 0.36 + col * 0.36, y - 1.08 + row * 0.36, 0.17)
-    draw.box("met1", x1, y - RES_W / 2 + 0.05, x2, y + RES_W / 2 - 0.05)
+        slot = x - 1.065 + k * 0.71
+        draw.box("licon", slot - 0.095, y1 + 0.08, slot + 0.095, y2 - 0.08)
+    draw.box("li", x - RES_W / 2, y1, x + RES_W / 2, y2)
+    for row in range(5):
+        for col in range(7):
+            draw.square("mcon", x - 1.08 + col * 0.36, y1 + 0.36 + row * 0.36, 0.17)
+    draw.box("met1", x - RES_W / 2 + 0.05, y1, x + RES_W / 2 - 0.05, y2)
 
 
-def resistors(draw, left, top):
-    """Draw the eight segments. Returns the y of each row."""
-    rows = []
-    for k, _ in enumerate(SEGMENTS):
-        y = top - RES_W / 2 - k * RES_PITCH
-        rows.append(y)
-        body = left + HEAD
-        draw.box("poly", left, y - RES_W / 2, body + RES_L + HEAD, y + RES_W / 2)
-        draw.box("polyres", body, y - RES_W / 2, body + RES_L, y + RES_W / 2)
-        head(draw, left, y)
-        head(draw, body + RES_L, y)
-        draw.mark("res", left, y - RES_W / 2, body + RES_L + HEAD, y + RES_W / 2)
+def resistors(draw, axis, top):
+    """Draw the segments hung below top. Returns the x of each position
+    and the y of the top and bottom heads' middles."""
+    bottom = top - 2 * HEAD - RES_L
+    xs = {}
+    for position, _, _ in SEGMENTS:
+        x = axis + (position - 3.5) * RES_PITCH
+        xs[position] = x
+        draw.box("poly", x - RES_W / 2, bottom, x + RES_W / 2, top)
+        draw.box("polyres", x - RES_W / 2, bottom + HEAD, x + RES_W / 2, top - HEAD)
+        head(draw, x, bottom)
+        head(draw, x, top - HEAD)
+        draw.mark("res", x - RES_W / 2, bottom, x + RES_W / 2, top)
     draw.fill("res", "rpm", 0.3, close=2.0)
     draw.fill("res", "psdm", 0.3, close=2.0)
     draw.fill("res", "npc", 0.3, close=2.0)
-    return rows
 
+    # top ends of the middle node, as a bar between neighbouring heads
+    for net in ("DEGP2", "DEGN2"):
+        ends = [xs[p] for p, t, _ in SEGMENTS if t == net]
+        draw.box("met1", min(ends), top - HEAD, max(ends), top - 0.3)
 
-def jumper(draw, x, rows, indices, end, outward):
-    """Second-metal jumper at x joining the heads of the given rows."""
-    for k in indices:
-        draw.box("met1", min(end, x), rows[k] - 0.3, max(end, x), rows[k] + 0.3)
-        via1(draw, x, rows[k])
-    draw.box("met2", x - 0.16, rows[indices[-1]], x + 0.16, rows[indices[0]])
+    # bottom ends on second-metal jumpers below the array
+    for level, net in enumerate(LEVELS):
+        y = bottom - 0.8 - level * PITCH
+        ends = [xs[p] for p, _, b in SEGMENTS if b == net]
+        for x in ends:
+            draw.box("met1", x - STUB / 2, y, x + STUB / 2, bottom + 0.3)
+            via1(draw, x, y)
+        draw.box("met2", min(ends) - 0.3, y - TRACK / 2, max(ends) + 0.3, y + TRACK / 2)
+    return xs, top - HEAD / 2
 
 
 def riser(draw, x, y1, y2):
@@ -342,7 +387,7 @@ def capacitor(draw, x, top, exit_left):
     """MIM capacitor hung below top, its bottom plate to the first-metal
     rail at top and its top plate out through a via3 for a riser. Returns
     the riser's x and lowest y."""
-    c1, c2 = top - 1.0 - 0.5 - CAP_SIDE, top - 1.0 - 0.5
+    c1, c2 = top - 1.5 - CAP_SIDE, top - 1.5
     draw.box("capm", x, c1, x + CAP_SIDE, c2)
     draw.box("met3", x - 0.5, c1 - 0.5, x + CAP_SIDE + 0.5, c2 + 0.5)
     draw.box("met4", x + 0.1, c1 + 0.1, x + CAP_SIDE - 0.1, c2 - 0.1)
@@ -353,38 +398,52 @@ def capacitor(draw, x, top, exit_left):
             draw.square("via3", x + start + i * 0.8, c1 + start + j * 0.8, 0.2)
 
     # bottom plate tab to the rail
-    tab = x + 1.0 if not exit_left else x + CAP_SIDE - 1.0
+    tab = x + CAP_SIDE - 1.0 if exit_left else x + 1.0
     draw.box("met3", tab - 0.4, c2, tab + 0.4, top + 0.2)
     via1(draw, tab, top)
     via2(draw, tab, top)
 
-    # top plate exit
-    out = x + CAP_SIDE - 1.0 if not exit_left else x + 1.0
+    # The top plate leaves upward, clear of the bottom plate by the 1.2 um
+    # that third metal must keep from it.
+    out = x + 1.0 if exit_left else x + CAP_SIDE - 1.0
     exit_y = c2 + 2.0
     draw.box("met4", out - 0.4, c2 - 0.5, out + 0.4, exit_y + 0.2)
     via3(draw, out, exit_y)
     return out, exit_y
 
 
+# ==========================================================================
+# Block
+# ==========================================================================
+
 def build(path):
     draw = Drawing("sar_comparator")
-    order = converter("P", False) + inputs() + converter("N", True) + logic()
 
     # ---- rows -----------------------------------------------------------
     n_edge = 0.0
     channel = n_edge + 1.8
-    p_edge = channel + len(TRACKS) * PITCH + 1.2
+    lookup, twists, channel_top = channel_map(channel)
+    p_edge = channel_top + 0.6
+
+    placed = []
     x = 1.5
-    pins = []
-    for device in order:
-        edge = n_edge if device.upper else p_edge
-        for net, px, py in mos(draw, device, x, edge):
-            pins.append((net, px, py))
+    for device in PARK_INVERTER:
+        placed.append((device, x))
         x += device.width + GAP
-    left = 5.2
-    far = left + 2 * HEAD + RES_L
-    cap_x = far + 2.4
-    right = max(x + 1.05, cap_x + 2 * CAP_SIDE + 2.5 + 1.5)
+    left = half()
+    for device in left:
+        placed.append((device, x))
+        x += device.width + GAP
+    axis = x - GAP + 1.2
+    for device, dx in reversed(placed[len(PARK_INVERTER):]):
+        placed.append((mirrored(device), 2 * axis - dx - device.width))
+    right = 2 * axis - 1.5 + 1.05
+
+    pins = []
+    for device, dx in placed:
+        edge = n_edge if device.upper else p_edge
+        for net, px, py in mos(draw, device, dx, edge):
+            pins.append((net, px, py))
 
     # ---- implants -------------------------------------------------------
     draw.fill("ndev", "nsdm", 0.2, close=1.0)
@@ -405,58 +464,71 @@ def build(path):
     draw.box("nwell", p_ring[0] - 0.18, p_ring[1] - 0.18, p_ring[2] + 0.18, p_ring[3] + 0.18)
     rail = n_ring[1] + 0.205
 
-    # ---- degeneration resistors ---------------------------------------------
-    track_y = {net: channel + k * PITCH for k, net in enumerate(TRACKS)}
-    end_left, end_right = left + HEAD, left + 2 * HEAD + RES_L - HEAD
-    rows = resistors(draw, left, rail - 2.5)
-    jumper(draw, left - 0.6, rows, [3, 4], end_left, True)
-    jumper(draw, left - 1.2, rows, [2, 5], end_left, True)
-    jumper(draw, far + 0.6, rows, [1, 2], end_right, False)
-    jumper(draw, far + 0.6, rows, [5, 6], end_right, False)
-    jumper(draw, far + 1.2, rows, [0, 3], end_right, False)
-    jumper(draw, far + 1.2, rows, [4, 7], end_right, False)
+    # ---- degeneration resistors and ramp capacitors ---------------------------
     risers = []
-    for k, row in enumerate((0, 1, 6, 7)):
-        net = SEGMENTS[row][0]
-        rx = left - 1.9 - 0.7 * k
-        draw.box("met1", rx, rows[row] - 0.3, end_left, rows[row] + 0.3)
-        via1(draw, rx, rows[row])
-        via2(draw, rx, rows[row])
-        riser(draw, rx, rows[row], track_y[net])
-        risers.append((net, rx))
+    xs, top_heads = resistors(draw, axis, rail - 2.0)
+    for position, net, _ in SEGMENTS:
+        if net.startswith(("SRC", "TAIL")):
+            risers.append((net, xs[position], top_heads, True))
+    cap_x = axis - 23.5
+    out, low = capacitor(draw, cap_x, rail, True)
+    risers.append(("RAMPP", out, low, False))
+    out, low = capacitor(draw, 2 * axis - cap_x - CAP_SIDE, rail, False)
+    risers.append(("RAMPN", out, low, False))
 
-    # ---- ramp capacitors -------------------------------------------------------
-    for net, exit_left, cx in (("RAMPP", True, cap_x), ("RAMPN", False, cap_x + CAP_SIDE + 2.5)):
-        out, low = capacitor(draw, cx, rail, exit_left)
-        riser(draw, out, low, track_y[net])
-        risers.append((net, out))
+    # ---- stubs, risers and tracks ---------------------------------------------
+    ends = {}
 
-    # ---- stubs to rails and tracks ----------------------------------------
-    span = {}
+    def reach(net, px):
+        side = "left" if px < axis else "right"
+        low, high = ends.get((net, side), (px, px))
+        ends[(net, side)] = (min(low, px), max(high, px))
+        return lookup[side][net]
+
     for net, px, py in pins:
         if net == "AVSS":
             draw.box("met1", px - STUB / 2, n_ring[1], px + STUB / 2, py)
         elif net == "AVDD":
             draw.box("met1", px - STUB / 2, py, px + STUB / 2, p_ring[3])
         else:
-            ty = track_y[net]
+            ty = reach(net, px)
             draw.box("met1", px - STUB / 2, py, px + STUB / 2, ty)
             via1(draw, px, ty)
-            low, high = span.get(net, (px, px))
-            span[net] = (min(low, px), max(high, px))
-    for net, rx in risers:
-        low, high = span.get(net, (rx, rx))
-        span[net] = (min(low, rx), max(high, rx))
-    for net in TRACKS:
-        mate = twin(net)
-        low = min(span[net][0], span[mate][0])
-        high = max(span[net][1], span[mate][1])
-        ty = track_y[net]
-        draw.box("met2", low - 0.3, ty - TRACK / 2, high + 0.3, ty + TRACK / 2)
+    for net, px, py, from_head in risers:
+        ty = reach(net, px)
+        if from_head:
+            via1(draw, px, py)
+            via2(draw, px, py)
+        riser(draw, px, py, ty)
+
+    # Twisted pairs run to the crossover; a net on both sides of the axis
+    # runs as one track.
+    for net_p, net_n, low, high in twists:
+        twist(draw, axis, low, high)
+    lower = {pair[0] for pair in twists}
+    upper = {pair[1] for pair in twists}
+    for (net, side), (x1, x2) in ends.items():
+        ty = lookup[side][net]
+        x1, x2 = x1 - 0.3, x2 + 0.3
+        other = "right" if side == "left" else "left"
+        if net in lower and side == "left":
+            x2 = axis - 0.6 + 0.185
+        elif net in lower:
+            x1 = axis + 0.6 - 0.185
+        elif net in upper and side == "left":
+            x2 = axis + 0.16
+        elif net in upper:
+            x1 = axis - 0.16
+        elif (net, other) in ends:
+            if side == "right":
+                continue
+            x2 = ends[(net, other)][1] + 0.3
+        draw.box("met2", x1, ty - TRACK / 2, x2, ty + TRACK / 2)
 
     # ---- ports ------------------------------------------------------------
     for net in ("INP", "INN", "CKC", "PARK", "OUTP", "OUTN"):
-        draw.label("met2", net, span[net][0], track_y[net])
+        side = "right" if (net, "left") not in ends else "left"
+        draw.label("met2", net, ends[(net, side)][0], lookup[side][net])
     draw.label("met1", "AVSS", 0.2, rail)
     draw.label("met1", "AVDD", 0.2, p_ring[3] - 0.2)
 
