@@ -111,7 +111,7 @@ def via3(draw, x, y):
 # ==========================================================================
 
 class Device:
-    """One finger. Pins are (net, x) for the left, gate and right columns."""
+    """One finger, with the nets of its left column, gate and right column."""
 
     def __init__(self, name, kind, w, l, left, gate, right):
         self.name, self.kind, self.w, self.l = name, kind, w, l
@@ -148,15 +148,11 @@ def mos(draw, device, x, edge):
     draw.box("met1", gate - STUB / 2, centre - 0.145, gate + STUB / 2, centre + 0.145)
     draw.mark("npc", gate - pad / 2, min(inner, outer), gate + pad / 2, max(inner, outer))
 
-    pins = []
-    for net, px in ((device.nets[0], x + 0.145), (device.nets[1], gate),
-                    (device.nets[2], x + device.width - 0.145)):
-        if px == gate:
-            pins.append((net, px, centre))
-        else:
-            low, high = column(draw, px, y1, y2)
-            draw.box("met1", px - STUB / 2, low, px + STUB / 2, high)
-            pins.append((net, px, high if device.upper else low))
+    pins = [(device.nets[1], gate, centre)]
+    for net, px in ((device.nets[0], x + 0.145), (device.nets[2], x + device.width - 0.145)):
+        low, high = column(draw, px, y1, y2)
+        draw.box("met1", px - STUB / 2, low, px + STUB / 2, high)
+        pins.append((net, px, high if device.upper else low))
     draw.mark(device.kind, x, y1, x + device.width, y2)
     draw.mark("ndev" if device.upper else "pdev", x, y1, x + device.width, y2)
     return pins
@@ -211,7 +207,7 @@ def twin(net):
 
 def mirrored(device):
     left, gate, right = device.nets
-    return Device(twin(device.name), device.kind, device.w, device.l,
+    return Device(device.name, device.kind, device.w, device.l,
                   twin(right), twin(gate), twin(left))
 
 
@@ -279,7 +275,6 @@ def channel_map(channel):
         low = channel + row * PITCH
         if len(entry) == 2:
             high = low + PITCH
-            lookup["left"][entry[0]] = lookup["right"][entry[0]] = None
             lookup["left"][entry[0]], lookup["left"][entry[1]] = low, high
             lookup["right"][entry[1]], lookup["right"][entry[0]] = low, high
             twists.append((entry[0], entry[1], low, high))
@@ -339,7 +334,7 @@ def head(draw, x, y1):
 
 def resistors(draw, axis, top):
     """Draw the segments hung below top. Returns the x of each position
-    and the y of the top and bottom heads' middles."""
+    and the y of the top heads' middle."""
     bottom = top - 2 * HEAD - RES_L
     xs = {}
     for position, _, _ in SEGMENTS:
@@ -503,7 +498,7 @@ def build(path):
 
     # Twisted pairs run to the crossover; a net on both sides of the axis
     # runs as one track.
-    for net_p, net_n, low, high in twists:
+    for _, _, low, high in twists:
         twist(draw, axis, low, high)
     lower = {pair[0] for pair in twists}
     upper = {pair[1] for pair in twists}
