@@ -304,65 +304,79 @@ def twist(draw, axis, low, high):
 # Degeneration resistors
 # ==========================================================================
 
-# Eight vertical segments, A B B A B A A B from the left. Each is
-# (position, top end, bottom end). The P chain runs 0, 5, 6, 3 and the N
-# chain is its mirror.
+# Eight horizontal segments, A B B A B A A B from the top, each given as
+# (row, left end, right end). The P chain starts at a left head and the N
+# chain at a right head, so the N connections mirror the P ones in x.
 SEGMENTS = [
-    (0, "SRCP",  "DEGP1"), (5, "DEGP2", "DEGP1"), (6, "DEGP2", "DEGP3"), (3, "TAILP", "DEGP3"),
-    (7, "SRCN",  "DEGN1"), (2, "DEGN2", "DEGN1"), (1, "DEGN2", "DEGN3"), (4, "TAILN", "DEGN3"),
+    (0, "SRCP",  "DEGP1"), (3, "DEGP2", "DEGP1"), (5, "DEGP2", "DEGP3"), (6, "TAILP", "DEGP3"),
+    (7, "DEGN1", "SRCN"),  (4, "DEGN1", "DEGN2"), (2, "DEGN3", "DEGN2"), (1, "DEGN3", "TAILN"),
 ]
 RES_W     = 2.85
 RES_L     = 60.0
 RES_PITCH = 4.05
 HEAD      = 2.16
-# bottom jumpers, nearest first
-LEVELS    = ["DEGP3", "DEGN3", "DEGP1", "DEGN1"]
+# second-metal columns beside the heads, nearest first
+COLUMNS   = {"left": [("DEGN1", "DEGN3"), ("DEGP2",)], "right": [("DEGP1", "DEGP3"), ("DEGN2",)]}
+RISERS    = {"left": ["SRCP", "TAILP"], "right": ["SRCN", "TAILN"]}
 
 
-def head(draw, x, y1):
-    """Contact head from y1 up, 2.16 um long, with four 2 um licon slots."""
-    y2 = y1 + HEAD
+def head(draw, x1, y):
+    """Contact head from x1, 2.16 um long, with four 2 um licon slots."""
+    x2 = x1 + HEAD
     for k in range(4):
-        slot = x - 1.065 + k * 0.71
-        draw.box("licon", slot - 0.095, y1 + 0.08, slot + 0.095, y2 - 0.08)
-    draw.box("li", x - RES_W / 2, y1, x + RES_W / 2, y2)
-    for row in range(5):
-        for col in range(7):
-            draw.square("mcon", x - 1.08 + col * 0.36, y1 + 0.36 + row * 0.36, 0.17)
-    draw.box("met1", x - RES_W / 2 + 0.05, y1, x + RES_W / 2 - 0.05, y2)
+        slot = y - 1.065 + k * 0.71
+        draw.box("licon", x1 + 0.08, slot - 0.095, x2 - 0.08, slot + 0.095)
+    draw.box("li", x1, y - RES_W / 2, x2, y + RES_W / 2)
+    for row in range(7):
+        for col in range(5):
+            draw.square("mcon", x1 + 0.36 + col * 0.36, y - 1.08 + row * 0.36, 0.17)
+    draw.box("met1", x1, y - RES_W / 2 + 0.05, x2, y + RES_W / 2 - 0.05)
 
 
 def resistors(draw, axis, top):
-    """Draw the segments hung below top. Returns the x of each position
-    and the y of the top heads' middle."""
-    bottom = top - 2 * HEAD - RES_L
-    xs = {}
-    for position, _, _ in SEGMENTS:
-        x = axis + (position - 3.5) * RES_PITCH
-        xs[position] = x
-        draw.box("poly", x - RES_W / 2, bottom, x + RES_W / 2, top)
-        draw.box("polyres", x - RES_W / 2, bottom + HEAD, x + RES_W / 2, top - HEAD)
-        head(draw, x, bottom)
-        head(draw, x, top - HEAD)
-        draw.mark("res", x - RES_W / 2, bottom, x + RES_W / 2, top)
+    """Draw the segments hung below top, centred on the axis, and join
+    their heads. Returns the x and lowest y of each riser's foot."""
+    inner = {"left": axis - RES_L / 2 - HEAD, "right": axis + RES_L / 2 + HEAD}
+    outward = {"left": -1, "right": 1}
+    heads = {}
+    for row, left_net, right_net in SEGMENTS:
+        y = top - RES_W / 2 - row * RES_PITCH
+        x1, x2 = inner["left"], inner["right"]
+        draw.box("poly", x1, y - RES_W / 2, x2, y + RES_W / 2)
+        draw.box("polyres", x1 + HEAD, y - RES_W / 2, x2 - HEAD, y + RES_W / 2)
+        head(draw, x1, y)
+        head(draw, x2 - HEAD, y)
+        draw.mark("res", x1, y - RES_W / 2, x2, y + RES_W / 2)
+        heads.setdefault(("left", left_net), []).append(y)
+        heads.setdefault(("right", right_net), []).append(y)
     draw.fill("res", "rpm", 0.3, close=2.0)
     draw.fill("res", "psdm", 0.3, close=2.0)
     draw.fill("res", "npc", 0.3, close=2.0)
 
-    # top ends of the middle node, as a bar between neighbouring heads
-    for net in ("DEGP2", "DEGN2"):
-        ends = [xs[p] for p, t, _ in SEGMENTS if t == net]
-        draw.box("met1", min(ends), top - HEAD, max(ends), top - 0.3)
+    # inner nodes on second-metal columns
+    for side, columns in COLUMNS.items():
+        for k, nets in enumerate(columns):
+            x = inner[side] + outward[side] * 0.6 * (k + 1)
+            for net in nets:
+                ys = heads[(side, net)]
+                for y in ys:
+                    draw.box("met1", inner[side], y - 0.3, x, y + 0.3)
+                    via1(draw, x, y)
+                draw.box("met2", x - 0.16, min(ys), x + 0.16, max(ys))
 
-    # bottom ends on second-metal jumpers below the array
-    for level, net in enumerate(LEVELS):
-        y = bottom - 0.8 - level * PITCH
-        ends = [xs[p] for p, _, b in SEGMENTS if b == net]
-        for x in ends:
-            draw.box("met1", x - STUB / 2, y, x + STUB / 2, bottom + 0.3)
+    # Source and tail ends rise on third metal. Every riser starts at the
+    # lowest row, so the P and N ones have the same length.
+    lowest = top - RES_W / 2 - 7 * RES_PITCH
+    feet = []
+    for side, nets in RISERS.items():
+        for k, net in enumerate(nets):
+            x = inner[side] + outward[side] * (1.9 + 0.7 * k)
+            y = heads[(side, net)][0]
+            draw.box("met1", inner[side], y - 0.3, x, y + 0.3)
             via1(draw, x, y)
-        draw.box("met2", min(ends) - 0.3, y - TRACK / 2, max(ends) + 0.3, y + TRACK / 2)
-    return xs, top - HEAD / 2
+            via2(draw, x, y)
+            feet.append((net, x, lowest))
+    return feet
 
 
 def riser(draw, x, y1, y2):
@@ -459,17 +473,14 @@ def build(path):
     draw.box("nwell", p_ring[0] - 0.18, p_ring[1] - 0.18, p_ring[2] + 0.18, p_ring[3] + 0.18)
     rail = n_ring[1] + 0.205
 
-    # ---- degeneration resistors and ramp capacitors ---------------------------
+    # ---- ramp capacitors and degeneration resistors ---------------------------
     risers = []
-    xs, top_heads = resistors(draw, axis, rail - 2.0)
-    for position, net, _ in SEGMENTS:
-        if net.startswith(("SRC", "TAIL")):
-            risers.append((net, xs[position], top_heads, True))
-    cap_x = axis - 23.5
+    cap_x = axis - 12.0
     out, low = capacitor(draw, cap_x, rail, True)
-    risers.append(("RAMPP", out, low, False))
+    risers.append(("RAMPP", out, low))
     out, low = capacitor(draw, 2 * axis - cap_x - CAP_SIDE, rail, False)
-    risers.append(("RAMPN", out, low, False))
+    risers.append(("RAMPN", out, low))
+    risers += resistors(draw, axis, rail - CAP_SIDE - 3.5)
 
     # ---- stubs, risers and tracks ---------------------------------------------
     ends = {}
@@ -489,12 +500,8 @@ def build(path):
             ty = reach(net, px)
             draw.box("met1", px - STUB / 2, py, px + STUB / 2, ty)
             via1(draw, px, ty)
-    for net, px, py, from_head in risers:
-        ty = reach(net, px)
-        if from_head:
-            via1(draw, px, py)
-            via2(draw, px, py)
-        riser(draw, px, py, ty)
+    for net, px, py in risers:
+        riser(draw, px, py, reach(net, px))
 
     # Twisted pairs run to the crossover; a net on both sides of the axis
     # runs as one track.

@@ -14,11 +14,13 @@ The extraction showed why. The wiring on RAMPN came to 27.5 fF against
 
 The layout is now a mirror image about a vertical axis. The N half is drawn
 from the P half with every net exchanged for its twin, the input pair is
-split into four fingers a side in the order A B B A B A A B, the resistor
-segments follow the same order, and the two capacitors and their risers sit
-at mirrored places. A net pair that must cross the axis (INP and INN, SRCP
-and SRCN, RAMPP and RAMPN, GATEP and GATEN) runs on two tracks that swap at
-the axis, so both nets see the same neighbours. The pairs now agree within
-0.06 fF (RAMPP 20.99 fF, RAMPN 20.94 fF), and comp_delay decides at 18.3 ns
-at tt with both signs correct (signoff sim of sar_comparator, extracted
+split into four fingers a side in the order A B B A B A A B, and the
+resistor segments are stacked in the same order with the P chain starting
+at a left head and the N chain at a right one. The two capacitors and all
+risers sit at mirrored places, and the risers start at one height. A net
+pair that must cross the axis (INP and INN, SRCP and SRCN, RAMPP and RAMPN,
+GATEP and GATEN) runs on two tracks that swap at the axis, so both nets see
+the same neighbours. The pairs now agree within 0.05 fF (RAMPP 20.89 fF,
+RAMPN 20.84 fF), and comp_delay decides at 18.2 ns at tt with both signs
+correct and 0.03 ns apart (signoff run of sar_comparator, extracted
 layout).
