@@ -58,8 +58,8 @@ class Drawing:
         for x1, y1, x2, y2 in self.regions.get(group, []):
             region.insert(db.Box(*(int(round(v * 1000)) for v in
                                    (snap(x1 - grow), snap(y1 - grow), snap(x2 + grow), snap(y2 + grow)))))
-        half = int(round(close * 500))
-        region = region.merged().sized(half).sized(-half)
+        margin = int(round(close * 500))
+        region = region.merged().sized(margin).sized(-margin)
         self.top.shapes(self.index[layer]).insert(region)
 
     def label(self, layer, text, x, y):
@@ -534,7 +534,10 @@ def build(path):
     draw.label("met1", "AVSS", 0.2, rail)
     draw.label("met1", "AVDD", 0.2, p_ring[3] - 0.2)
 
-    draw.layout.write(path)
+    # no time stamps, so a rebuild gives the same file
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    draw.layout.write(path, options)
 
 
 if __name__ == "__main__":
