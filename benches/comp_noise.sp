@@ -151,19 +151,11 @@ echo "gm_us = $&gm_us"
 echo "noise_window_mv = $&window_part"
 echo "noise_ktc_mv = $&ktc_part"
 
-* the degeneration resistors alone, weighted the same way
-let resistors = 0*f
-foreach resistor xrp1 xrp2 xrp3 xrp4 xrn1 xrn2 xrn3 xrn4
-  let resistors = resistors + v(onoise_r.xdut.{$resistor}.rbody)^2 + v(onoise_r.xdut.{$resistor}.rhead)^2
-end
-let referred = resistors/gain^2
-let area_r = df*(referred[0,$&upper]*weight[0,$&upper] + referred[1,$&last]*weight[1,$&last])/2
-let resistor_part = sqrt(mean(area_r)*length(area_r))*1e3
-echo "noise_resistor_mv = $&resistor_part"
-if resistor_part <= 0
-  echo "error: the degeneration resistors make no noise"
-  let ok = 0
-end
+* The resistor share is summed by the post script from every resistor
+* inside the comparator, because an extracted netlist renames them.
+echo "window_s = $window_s" > comp_noise_window.txt
+set filetype=ascii
+write comp_noise_parts.raw
 
 if ok > 0
   echo "noise_mv = $&total"
