@@ -1,4 +1,4 @@
-* sar_comparator testbench: input offset from a slow differential staircase
+* sar_comparator testbench: input offset from a binary search in one transient
 * ==========================================================================
 
 * --------------------------------------------------------------------------
@@ -14,7 +14,7 @@ VSS     VSS     0       0
 * clock, 6 MHz, high for the first half of each cycle
 * --------------------------------------------------------------------------
 .param period  = 166.7n
-.param cycles  = 66
+.param cycles  = 12
 VCLK    CLK_S   0       PULSE(0 {dvdd} 10n 1n 1n 82.3n {period})
 RCLK    CLK_S   CLK     50
 XCKBUF  CLK VSS VSS DVDD DVDD CKC        sky130_fd_sc_hd__buf_2
@@ -23,24 +23,47 @@ VPARK   PARK_S  0       0
 RPARK   PARK_S  PARK    50
 
 * --------------------------------------------------------------------------
-* differential staircase, -16 mV to +16 mV in 0.5 mV steps
+* differential input, range ends then a binary search
 * --------------------------------------------------------------------------
-* Each side is a ramp less a sawtooth of the same slope, which leaves flat
-* steps of 0.25 mV a side. A step takes the sawtooth's 1 ns fall and lands
-* 125 ns after a rising clock edge, in the precharge half. Cycle 0 is a
-* warm-up at the first level, and cycles 1 to 65 are read.
-.param half_step = 0.25m
-.param first     = 8m
-.param t_step    = 136n
-.param t_end     = {10n + cycles*period}
-.param ramp_end  = {half_step*(t_end - t_step)/period}
+* Cycle 0 is a warm-up at -16 mV. Cycles 1 and 2 read the ends of the
+* range, -16 mV and +16 mV, and cycle 3 reads 0 V. After each read from
+* cycle 3 on, the input moves 8 mV toward the decision level, and the step
+* halves every cycle, so cycle 11 reads within 0.0625 mV of the offset.
+* A level lands 126 ns after a rising clock edge, in the precharge half.
+.param range   = 16m
+.param first   = 8m
+.param t_end   = {10n + cycles*period}
+.param t_land1 = {10n + period + 126n}
+.param t_land2 = {10n + 2*period + 126n}
 
-VCMP    CMP     0       {vcm - first}
-VRAMPP  RMPP    CMP     PWL(0 0 {t_step} 0 {t_end} {ramp_end})
-VSAWP   INP_S   RMPP    PULSE(0 {-half_step} {t_step} {period - 1n} 1n 0 {period})
-VCMN    CMN     0       {vcm + first}
-VRAMPN  RMPN    CMN     PWL(0 0 {t_step} 0 {t_end} {-ramp_end})
-VSAWN   INN_S   RMPN    PULSE(0 {half_step} {t_step} {period - 1n} 1n 0 {period})
+VEND    ENDS    0       PWL(0 {-range} {t_land1} {-range} {t_land1 + 1n} {range} {t_land2} {range} {t_land2 + 1n} 0)
+
+* The decision is latched 82.5 ns into the cycle, just after the read.
+* From 100 ns to 118 ns, in the precharge half, a current moves the search
+* node by exactly one step: down after a high decision, up after a low one.
+.param t_latch = {10n + 82.5n}
+.param t_move  = {10n + 3*period + 100n}
+.param width   = 18n
+.param c_step  = 1p
+VLATCH  LATCH   0       PULSE(0 1 {t_latch} 100p 100p 2n {period})
+VMOVE   MOVE    0       PULSE(0 1 {t_move} 1n 1n {width} {period})
+BSIZE   SIZE    0       V = {first}*pow(0.5, max(0, floor((time - {t_move} + 20n)/{period})))
+
+AREAD   [%v(OUTP) %v(LATCH)]  [outp_d latch_d]  read_bridge
+ALATCH  outp_d  latch_d  NULL  NULL  high_d  NULL  decision
+AHIGH   [high_d]  [HIGH]  level_bridge
+.model read_bridge  adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model decision     d_dff       clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=10p fall_delay=10p
+.model level_bridge dac_bridge  out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
+
+* The search node has no DC path but the 1 Tohm, whose droop over the run
+* is far below a microvolt.
+BSTEP   0       SEARCH  I = {c_step/(width + 1n)}*v(MOVE)*v(SIZE)*(1 - 2*v(HIGH))
+CSTEP   SEARCH  0       {c_step}
+RHOLD   SEARCH  0       1e12
+
+BINP    INP_S   0       V = {vcm} + 0.5*(v(ENDS) + v(SEARCH))
+BINN    INN_S   0       V = {vcm} - 0.5*(v(ENDS) + v(SEARCH))
 
 * --------------------------------------------------------------------------
 * inputs onto the top-plate load
@@ -61,6 +84,7 @@ XLDN    OUTN VSS VSS DVDD DVDD CAPTN    sky130_fd_sc_hd__buf_1
 .csparam period = {period}
 .csparam cycles = {cycles}
 .csparam t_end  = {t_end}
+.csparam first  = {first}
 
 .control
 set num_threads=1
@@ -77,11 +101,14 @@ let half = supply/2
 * read each decision just before the clock falls
 * --------------------------------------------------------------------------
 * A cycle where both outputs are low reads as 0, as the controller does.
+* Every low read must lie below every high read, which is the single
+* transition of a monotonic comparator.
 let ok = 1
-let flips = 0
-let offset = 0
-let previous = -1
+let below = -1e3
+let above = 1e3
+let step = first*1e3
 let last_vd = 0
+let last_bit = 0
 let k = 1
 while k < cycles
   let t_read = 10n + k*period + 82n
@@ -105,31 +132,58 @@ while k < cycles
     echo "error: both outputs high in cycle $&k"
     let ok = 0
   end
-  let vd = -16 + 0.5*(k - 1)
-  let error = abs((vdp - vdn)*1e3 - vd)
-  if error > 0.05
-    echo "error: input $&vd mV not reached in cycle $&k"
+  let vd = (vdp - vdn)*1e3
+
+  * levels reached
+  let target = 0
+  if k = 1
+    let target = -16
+  end
+  if k = 2
+    let target = 16
+  end
+  if k > 3
+    let target = last_vd + (1 - 2*last_bit)*step
+    let step = step/2
+  end
+  if abs(vd - target) > 0.002 + 0.01*abs(step)
+    echo "error: input $&target mV not reached in cycle $&k, $&vd mV read"
     let ok = 0
   end
+
+  * range ends
   if k = 1 & bit = 1
-    echo "error: the first level already reads high"
+    echo "error: -16 mV already reads high"
     let ok = 0
   end
-  if previous > -1 & bit <> previous
-    let flips = flips + 1
-    let offset = (vd + last_vd)/2
+  if k = 2 & bit = 0
+    echo "error: +16 mV still reads low"
+    let ok = 0
   end
-  let previous = bit
+
+  if bit = 1 & vd < above
+    let above = vd
+  end
+  if bit = 0 & vd > below
+    let below = vd
+  end
   let last_vd = vd
+  let last_bit = bit
   let k = k + 1
 end
 
-echo "flips = $&flips"
-if flips <> 1
-  echo "error: the decision must flip exactly once inside the staircase"
+let gap = above - below
+echo "gap_mv = $&gap"
+if gap <= 0
+  echo "error: a low read lies above a high read, no single transition"
+  let ok = 0
+end
+if gap > 0.1
+  echo "error: the search ended $&gap mV wide"
   let ok = 0
 end
 if ok > 0
+  let offset = (above + below)/2
   let offset_r = floor(offset*10 + 0.5)/10
   echo "offset_mv = $&offset_r"
 end

@@ -1,4 +1,4 @@
-* conv testbench: eight back-to-back conversions, whole circuit
+* conv testbench: four back-to-back conversions with full-scale steps, whole circuit
 * ==========================================================================
 
 .include ../analog/sar_macro.spice

@@ -2,6 +2,13 @@
 * fixture.spice    pin fixture of the whole-circuit testbenches
 * ==========================================================================
 
+* solver
+* KLU runs the whole circuit more than twice as fast as the default sparse
+* solver, with the same codes. Device bypass is left off, because it moved
+* two dc8 codes and the DVDD leakage in PD and saved no time. A bench with
+* .noise must not include this file, because KLU breaks .noise.
+.option klu
+
 * supplies through 1 ohm
 VAVDD  avdd_src  0  {vdd}
 VDVDD  dvdd_src  0  {dvdd}

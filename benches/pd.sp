@@ -50,10 +50,13 @@ let iinn = 1
 meas tran iinp AVG inp from=$&tfrom to=$&tstop
 meas tran iinn AVG inn from=$&tfrom to=$&tstop
 
-* Supply currents are printed as drawn from the pin, and reference and
-* input currents as their magnitude.
-let iavdd_ua = -iavdd*1e6
-let idvdd_ua = -idvdd*1e6
+* Every current is judged as a magnitude, so a pin driven backwards cannot
+* pass a lone maximum. The supply currents drawn from the pins are printed
+* beside them, signed, for information.
+let iavdd_ua = abs(iavdd)*1e6
+let idvdd_ua = abs(idvdd)*1e6
+let iavdd_drawn_ua = -iavdd*1e6
+let idvdd_drawn_ua = -idvdd*1e6
 let ivrefp_ua = abs(ivrefp)*1e6
 let ivrefn_ua = abs(ivrefn)*1e6
 let ivcm_ua = abs(ivcm)*1e6
@@ -63,6 +66,8 @@ if iavdd = 1 | idvdd = 1 | ivrefp = 1 | ivrefn = 1 | ivcm = 1 | iinp = 1 | iinn 
 else
   echo "iavdd_ua = $&iavdd_ua"
   echo "idvdd_ua = $&idvdd_ua"
+  echo "iavdd_drawn_ua = $&iavdd_drawn_ua"
+  echo "idvdd_drawn_ua = $&idvdd_drawn_ua"
   echo "ivrefp_ua = $&ivrefp_ua"
   echo "ivrefn_ua = $&ivrefn_ua"
   echo "ivcm_ua = $&ivcm_ua"

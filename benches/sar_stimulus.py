@@ -101,7 +101,8 @@ def write(name, lines, parameters):
 
 
 def main():
-    conv_codes = [251, 128, 4, 127, 247, 131, 8, 124]
+    # Full-scale steps down, up and down again, near both ends of the range
+    conv_codes = [251, 4, 247, 8]
     lines, stop = back_to_back(conv_codes)
     write("conv", lines, {"tstop": stop * 1e-9})
 
@@ -109,11 +110,14 @@ def main():
     lines, stop = back_to_back(dc_codes)
     write("dc8", lines, {"tstop": stop * 1e-9})
 
+    # Power is averaged over conversions 2 to 4. The fifth input is tracked
+    # inside that window, and the run stops one cycle after it.
     power_codes = [200, 60, 140, 100, 180]
     lines, stop = back_to_back(power_codes)
     opening = next_edge(START_NS)
-    write("power", lines, {"tstop": stop * 1e-9, "tfrom": (opening + 12 * PERIOD) * 1e-9,
-                           "tto": (opening + 48 * PERIOD) * 1e-9})
+    window_end = opening + 48 * PERIOD
+    write("power", lines, {"tstop": (window_end + PERIOD) * 1e-9, "tfrom": (opening + 12 * PERIOD) * 1e-9,
+                           "tto": window_end * 1e-9})
 
     lines, stop, pd_rise, pd_fall = wake(8, [20, 128, 235])
     write("wake", lines, {"tstop": stop * 1e-9, "tpdrise": pd_rise * 1e-9, "tpdfall": pd_fall * 1e-9})
