@@ -14,7 +14,7 @@ VSS     VSS     0       0
 * clock, 6 MHz, high for the first half of each cycle
 * --------------------------------------------------------------------------
 .param period  = 166.7n
-.param cycles  = 12
+.param cycles  = 18
 VCLK    CLK_S   0       PULSE(0 {dvdd} 10n 1n 1n 82.3n {period})
 RCLK    CLK_S   CLK     50
 XCKBUF  CLK VSS VSS DVDD DVDD CKC        sky130_fd_sc_hd__buf_2
@@ -23,31 +23,30 @@ VPARK   PARK_S  0       0
 RPARK   PARK_S  PARK    50
 
 * --------------------------------------------------------------------------
-* differential input, range ends then a binary search
+* differential input, a binary search
 * --------------------------------------------------------------------------
-* Cycle 0 is a warm-up at -16 mV. Cycles 1 and 2 read the ends of the
-* range, -16 mV and +16 mV, and cycle 3 reads 0 V. After each read from
-* cycle 3 on, the input moves 8 mV toward the decision level, and the step
-* halves every cycle, so cycle 11 reads within 0.0625 mV of the offset.
-* A level lands 126 ns after a rising clock edge, in the precharge half.
-.param range   = 16m
+* The search starts at 0 V. Each level is held for two cycles and only the
+* second decision is read, because the first one after a large step still
+* carries the previous decision. On the first tt sample an input 1.9 mV
+* below the offset read high right after a cycle 34 mV below it. After
+* each read the input moves toward the decision level, by 8 mV first and
+* half as far each time, so the ninth level lies within 0.0625 mV of the
+* offset and the search spans +-16 mV. A level lands 126 ns after a rising
+* clock edge, in the precharge half.
 .param first   = 8m
 .param t_end   = {10n + cycles*period}
-.param t_land1 = {10n + period + 126n}
-.param t_land2 = {10n + 2*period + 126n}
-
-VEND    ENDS    0       PWL(0 {-range} {t_land1} {-range} {t_land1 + 1n} {range} {t_land2} {range} {t_land2 + 1n} 0)
 
 * The decision is latched 82.5 ns into the cycle, just after the read.
-* From 100 ns to 118 ns, in the precharge half, a current moves the search
-* node by exactly one step: down after a high decision, up after a low one.
+* From 100 ns to 118 ns of every second cycle, in the precharge half, a
+* current moves the search node by exactly one step: down after a high
+* decision, up after a low one.
 .param t_latch = {10n + 82.5n}
-.param t_move  = {10n + 3*period + 100n}
+.param t_move  = {10n + period + 100n}
 .param width   = 18n
 .param c_step  = 1p
 VLATCH  LATCH   0       PULSE(0 1 {t_latch} 100p 100p 2n {period})
-VMOVE   MOVE    0       PULSE(0 1 {t_move} 1n 1n {width} {period})
-BSIZE   SIZE    0       V = {first}*pow(0.5, max(0, floor((time - {t_move} + 20n)/{period})))
+VMOVE   MOVE    0       PULSE(0 1 {t_move} 1n 1n {width} {2*period})
+BSIZE   SIZE    0       V = {first}*pow(0.5, max(0, floor((time - {t_move} + 20n)/(2*{period}))))
 
 AREAD   [%v(OUTP) %v(LATCH)]  [outp_d latch_d]  read_bridge
 ALATCH  outp_d  latch_d  NULL  NULL  high_d  NULL  decision
@@ -62,8 +61,8 @@ BSTEP   0       SEARCH  I = {c_step/(width + 1n)}*v(MOVE)*v(SIZE)*(1 - 2*v(HIGH)
 CSTEP   SEARCH  0       {c_step}
 RHOLD   SEARCH  0       1e12
 
-BINP    INP_S   0       V = {vcm} + 0.5*(v(ENDS) + v(SEARCH))
-BINN    INN_S   0       V = {vcm} - 0.5*(v(ENDS) + v(SEARCH))
+BINP    INP_S   0       V = {vcm} + 0.5*v(SEARCH)
+BINN    INN_S   0       V = {vcm} - 0.5*v(SEARCH)
 
 * --------------------------------------------------------------------------
 * inputs onto the top-plate load
@@ -98,11 +97,11 @@ tran 50p $&t_end 0 1n
 let half = supply/2
 
 * --------------------------------------------------------------------------
-* read each decision just before the clock falls
+* read the second decision of each level just before the clock falls
 * --------------------------------------------------------------------------
 * A cycle where both outputs are low reads as 0, as the controller does.
 * Every low read must lie below every high read, which is the single
-* transition of a monotonic comparator.
+* transition of a monotonic comparator, and both must occur.
 let ok = 1
 let below = -1e3
 let above = 1e3
@@ -134,30 +133,14 @@ while k < cycles
   end
   let vd = (vdp - vdn)*1e3
 
-  * levels reached
+  * level reached
   let target = 0
-  if k = 1
-    let target = -16
-  end
-  if k = 2
-    let target = 16
-  end
-  if k > 3
+  if k > 1
     let target = last_vd + (1 - 2*last_bit)*step
     let step = step/2
   end
   if abs(vd - target) > 0.002 + 0.01*abs(step)
     echo "error: input $&target mV not reached in cycle $&k, $&vd mV read"
-    let ok = 0
-  end
-
-  * range ends
-  if k = 1 & bit = 1
-    echo "error: -16 mV already reads high"
-    let ok = 0
-  end
-  if k = 2 & bit = 0
-    echo "error: +16 mV still reads low"
     let ok = 0
   end
 
@@ -169,9 +152,13 @@ while k < cycles
   end
   let last_vd = vd
   let last_bit = bit
-  let k = k + 1
+  let k = k + 2
 end
 
+if above > 100 | below < -100
+  echo "error: no transition inside the search range of +-16 mV"
+  let ok = 0
+end
 let gap = above - below
 echo "gap_mv = $&gap"
 if gap <= 0

@@ -10,7 +10,28 @@ took 16.9 and 17.9 CPU-minutes. The tt run solved 6442 equations at
 its time loading the device models. Eight runs at once slow each run by
 about two.
 
-conv and dc8 now carry a 90-minute time-out and wake and power one of
-60 minutes in the sign-off configuration. The runs were not shortened,
-because every locked row needs its conversions at each corner. The CI
-time misses its 30-minute aim and stays listed.
+The cause was the default SPARSE 1.3 solver and more conversions than the
+rows need. In the old conv run the inputs at 251, 4, 247 and 8 each
+followed a half-scale step. The whole-circuit benches now run on KLU through the fixture,
+conv converts four inputs (251, 4, 247 and 8, so full-scale steps down, up
+and down again near both ends of the range) in place of eight, and the
+power run stops one cycle after its averaging window. The table below
+gives the CPU time of each bench at tt before and after, measured with
+`signoff sim signoff/oleander_sar.toml BENCH --corner tt -j 1` on the
+schematic, with two to five other ngspice runs on the machine.
+
+| bench | before, CPU-min | after, CPU-min | codes before          | codes after |
+|-------|-----------------|----------------|-----------------------|-------------|
+| conv  | 12.1            | 3.1            | 252 128 3 127 248 131 7 124 | 252 3 248 7 |
+| dc8   | 11.8            | 5.2            | 7 39 72 104 151 183 216 248 | the same |
+| wake  | 6.2             | 3.6            | 19 128 236            | the same    |
+| pd    | 2.7             | 1.5            | no codes, figures equal to five digits | |
+| power | 6.8             | 3.3            | no codes, 11.258 uW on the transistors | the same |
+
+Device bypass (`.option bypass=1`) was tried beside KLU and left off. With
+it dc8 at tt read 40 and 71 for the inputs at 40 and 72, where the sparse
+solver and KLU alone read 39 and 72, the pd bench read 0.378 uA on DVDD
+against 0.314 uA, and dc8 took 5.8 CPU-minutes, longer than KLU alone.
+Trapezoidal integration stays, because Gear took 46 % more time points on a
+4.5 us dc8 trial for no gain in time. The inputs at 40 and 72 lie close to
+a code transition, so a small numerical change can move those two codes.
