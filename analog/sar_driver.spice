@@ -100,9 +100,10 @@ XWCP    BOT    ONCB   VCM    DVDD  sky130_fd_pr__pfet_01v8_lvt  w={8.00*size}  l
 * --------------------------------------------------------------------------
 * power-down pull-down
 * --------------------------------------------------------------------------
-* One size in every driver. Bank 64 sets the fall time (400 to 460 ns from
-* VREFP to 50 mV over the corners), and the small banks, done early, add
-* little to the current that the samplers carry while the plates track.
+* One size in every driver. Bank 64 sets the fall time from VREFP to 50 mV,
+* 390 to 460 ns at the sign-off corners and 850 ns slow and hot, and the
+* small banks, done early, add little to the current that the samplers
+* carry while the plates track.
 XPD     BOT    PDG    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4.00  ad=0.12  as=0.12  pd=1.42  ps=1.42    $ long: slow enough to track
 
 * --------------------------------------------------------------------------

@@ -1,0 +1,221 @@
+.. ==========================================================================
+.. crossings.rst    blocks at the crossings of the specification's ranges
+.. ==========================================================================
+
+oleander_sar at the crossings of its ranges
+===========================================
+
+The macro is signed off at three corners: tt (1.8 V, 27 °C, typical
+passives), ss (1.62 V, −40 °C, resistors and capacitors high) and ff
+(1.98 V, 125 °C, resistors and capacitors low). The specification allows
+every process corner from −40 to 125 °C on 1.62 to 1.98 V, with AVDD and
+DVDD free within that range, so some crossings of these ranges lie outside
+the three corners. Each block's shortest bench was run once at these
+crossings, outside CI, on the schematic with estimated wire loads. Every
+figure in this document comes from these crossing runs of 2026-12-25.
+
+1. Crossings
+------------
+
+The crossings run are listed below. The signoff corners ss and ff were run
+again in the same way, as a reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 10 14
+
+   * - Crossing
+     - Process
+     - Temperature
+     - AVDD
+     - DVDD
+     - Resistors and capacitors
+   * - slow, cold, high supply
+     - ss
+     - −40 °C
+     - 1.98 V
+     - 1.98 V
+     - high
+   * - fast, hot, low supply
+     - ff
+     - 125 °C
+     - 1.62 V
+     - 1.62 V
+     - low
+   * - slow, hot
+     - ss
+     - 125 °C
+     - 1.62 V
+     - 1.62 V
+     - high
+   * - fast, cold
+     - ff
+     - −40 °C
+     - 1.98 V
+     - 1.98 V
+     - low
+   * - slow transistors, low passives
+     - ss
+     - −40 °C
+     - 1.62 V
+     - 1.62 V
+     - low
+   * - fast transistors, high passives
+     - ff
+     - 125 °C
+     - 1.98 V
+     - 1.98 V
+     - high
+   * - AVDD low, DVDD high
+     - tt
+     - 27 °C
+     - 1.62 V
+     - 1.98 V
+     - typical
+   * - AVDD high, DVDD low
+     - tt
+     - 27 °C
+     - 1.98 V
+     - 1.62 V
+     - typical
+
+The supply and temperature crossings were run as
+``signoff sim signoff/oleander_sar.toml comp_delay sampler_tau driver_settle
+--corner C --at NAME=VALUE -j 1``, with ``--at vdd`` and ``--at dvdd`` set
+together, because each corner carries its own DVDD parameter. signoff has
+no corner for the two passive crossings, so the decks that it wrote for ss
+and ff were run again by ngspice with the passive sections of the model
+header swapped (``parameters_res_*``, ``parameters_cap_*`` and the
+``rescap`` pair, from high to low for ss and from low to high for ff).
+
+2. Blocks
+---------
+
+The figures of the comparator (``comp_delay``), the sampler
+(``sampler_tau``) and the driver and DAC (``driver_settle``) are given
+below. The decision time is taken at the crossing's own temperature. The
+park margin is the park delay over the bank 64 pull-down time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Crossing
+     - Decision at 1 mV, ns
+     - Tracking tau, worst, ns
+     - Tau spread, ns
+     - Bank 64 settling error, LSB
+     - PD pull-down, ns
+     - Park margin
+   * - ss, reference
+     - 21.5
+     - 12.9
+     - 8.05
+     - 0.026
+     - 463
+     - 4.33
+   * - ff, reference
+     - 10.7
+     - 3.38
+     - 0.17
+     - 0.045
+     - 387
+     - 5.00
+   * - slow, cold, high supply
+     - 21.4
+     - 5.32
+     - 1.89
+     - 0.0018
+     - 344
+     - 6.30
+   * - fast, hot, low supply
+     - 10.4
+     - 4.46
+     - 1.08
+     - 0.045
+     - 493
+     - 3.41
+   * - slow, hot
+     - 16.7
+     - 8.20
+     - 2.89
+     - 0.044
+     - 852
+     - 2.31
+   * - fast, cold
+     - 12.7
+     - 2.95
+     - 0.63
+     - 0.0036
+     - 195
+     - 10.2
+   * - slow transistors, low passives
+     - 14.8
+     - 9.58
+     - 5.97
+     - 0.031
+     - 351
+     - 4.37
+   * - fast transistors, high passives
+     - 15.5
+     - 4.54
+     - 0.23
+     - 0.036
+     - 513
+     - 4.99
+   * - AVDD low, DVDD high
+     - 14.8
+     - 4.05
+     - 0.76
+     - 0.0026
+     - 355
+     - 5.94
+   * - AVDD high, DVDD low
+     - 15.3
+     - 6.32
+     - 2.40
+     - 0.018
+     - 464
+     - 4.17
+
+Every block meets its rows at every crossing: the decision time stays
+below 40 ns, the tracking time constant below 15 ns and the settling error
+below 0.125 LSB. The sign-off corners stay the worst case for decision
+time and tracking. The bank 64 pull-down in PD is slowest slow and hot,
+where the long pull-down nfet has the least drive, and the park delay
+still lasts 2.3 times as long. The sampler is set by DVDD, which drives its
+gates, so DVDD at 1.62 V with AVDD at 1.98 V gives the wider tau spread.
+
+3. Whole circuit
+----------------
+
+The whole circuit was run once at each supply crossing, with the four
+back-to-back conversions of ``conv`` (inputs at the centres of codes 251,
+4, 247 and 8, the last three each after a full-scale step). The results are listed below,
+from ``signoff sim signoff/oleander_sar.toml conv --corner tt --at vdd=...
+--at dvdd=... -j 1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 14 12 14
+
+   * - Crossing
+     - Codes
+     - Worst code error, LSB
+     - Cycles
+     - Worst DAC step error, LSB
+   * - AVDD low, DVDD high
+     - 252, 3, 248, 7
+     - 1
+     - 12
+     - 0.387
+   * - AVDD high, DVDD low
+     - 252, 3, 248, 7
+     - 1
+     - 12
+     - 0.387
+
+Both crossings read the same codes as tt (252, 3, 248 and 7 from the same
+bench at tt), so the comparator outputs on AVDD drive the DVDD logic with
+either supply 0.36 V above the other. The bank 64 step misses its 0.25 LSB
+row at both crossings as it does at tt, where it reads 0.386 LSB.
