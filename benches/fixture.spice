@@ -4,9 +4,9 @@
 
 * solver
 * KLU runs the whole circuit more than twice as fast as the default sparse
-* solver, with the same codes. Device bypass is left off, because it moved
-* two dc8 codes and the DVDD leakage in PD and saved no time. A bench with
-* .noise must not include this file, because KLU breaks .noise.
+* solver. Device bypass is left off, because it moved two dc8 codes at tt
+* and the DVDD leakage in PD and saved no time. A bench with .noise must
+* not include this file, because KLU breaks .noise.
 .option klu
 
 * supplies through 1 ohm

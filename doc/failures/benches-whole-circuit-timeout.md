@@ -37,3 +37,16 @@ against 0.314 uA, and dc8 took 5.8 CPU-minutes, longer than KLU alone.
 Trapezoidal integration stays, because Gear took 46 % more time points on a
 4.5 us dc8 trial for no gain in time. The inputs at 40 and 72 lie close to
 a code transition, so a small numerical change can move those two codes.
+
+At ss the inputs near the ends of the range sit on a transition. dc8 at
+ss read 7 40 72 104 151 183 215 248 with the sparse solver (9.5
+CPU-minutes) and 7 40 72 104 151 183 215 247 on KLU (5.5 CPU-minutes).
+KLU with reltol tightened to 1e-4 read 8 40 72 104 151 183 215 247, so
+both the input at 8 and the input at 247 lie within the simulator's
+accuracy of a code edge there, and every reading is within 1 LSB. The
+four-conversion conv at ss read 251 3 247 8 on both solvers (2.8 and 4.3
+CPU-minutes), where the old eight-conversion run read 251 3 248 7 for the
+same inputs after half-scale steps (9.0 CPU-minutes). Its worst DAC step
+error is 0.2502 LSB against 0.2482 LSB in the old run, on both solvers,
+so the bit_steps row at ss moves from just met to just missed with the
+longer steps.
