@@ -89,9 +89,10 @@ XLDN    OUTN VSS VSS DVDD DVDD CAPTN    sky130_fd_sc_hd__buf_1
 set num_threads=1
 save ckc outp outn inp inn
 
-* A 0.5 mV input step parts the two ramps by little more than 1 mV at the
-* detectors, so reltol and chgtol are tightened. Looser values (reltol 5e-4,
-* or the default chgtol) gave extra flips or moved the offset by 0.5 mV.
+* The detectors see about 2.6 times the input difference, which for the
+* last search steps is close to the Newton tolerance, so reltol and chgtol
+* are tightened. Looser values (reltol 5e-4, or the default chgtol) gave
+* extra flips or moved the offset by 0.5 mV on a 0.5 mV staircase.
 option reltol=1e-4 chgtol=1e-15
 tran 50p $&t_end 0 1n
 let half = supply/2
