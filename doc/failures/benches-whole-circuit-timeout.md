@@ -12,23 +12,24 @@ about two.
 
 The cause was the default SPARSE 1.3 solver and more conversions than the
 rows need. In the old conv run the inputs at 251, 4, 247 and 8 each
-followed a half-scale step. The whole-circuit benches now run on KLU through the fixture,
-conv converts four inputs (251, 4, 247 and 8, so full-scale steps down, up
-and down again near both ends of the range) in place of eight, and the
-power run stops one cycle after its averaging window. The table below
-gives the CPU time of each bench at tt before and after, measured with
+followed a half-scale step. The whole-circuit benches now run on KLU
+through the fixture, conv converts four inputs (251, 4, 247 and 8, so full-
+scale steps down, up and down again near both ends of the range) in place
+of eight, and the power run stops one cycle after its averaging window. The
+table below gives the CPU time of each bench at tt before and after,
+measured with
 `signoff sim signoff/oleander_sar.toml BENCH --corner tt -j 1` on the
 schematic, with two to five other ngspice runs on the machine. The longest
-run is now dc8 at 5.5 CPU-minutes, so the whole-circuit benches are back
-on the tool's 30-minute time-out.
+run is now dc8 at 5.5 CPU-minutes, so the whole-circuit benches are back on
+the tool's 30-minute time-out.
 
 | bench | before, CPU-min | after, CPU-min | codes before          | codes after |
 |-------|-----------------|----------------|-----------------------|-------------|
 | conv  | 12.1            | 3.1            | 252 128 3 127 248 131 7 124 | 252 3 248 7 |
 | dc8   | 11.8            | 5.2            | 7 39 72 104 151 183 216 248 | the same |
 | wake  | 6.2             | 3.6            | 19 128 236            | the same    |
-| pd    | 2.7             | 1.5            | no codes, figures equal to five digits | |
-| power | 6.8             | 3.3            | no codes, 11.258 uW on the transistors | the same |
+| pd    | 2.7             | 1.5            | no codes              | figures equal to four digits |
+| power | 6.8             | 3.3            | no codes, 11.258 uW on the transistors | the same power |
 
 Device bypass (`.option bypass=1`) was tried beside KLU and left off. With
 it dc8 at tt read 40 and 71 for the inputs at 40 and 72, where the sparse
