@@ -13,15 +13,15 @@ about two.
 The cause was the default SPARSE 1.3 solver and more conversions than the
 rows need. In the old conv run the inputs at 251, 4, 247 and 8 each
 followed a half-scale step. The whole-circuit benches now run on KLU
-through the fixture, conv converts four inputs (251, 4, 247 and 8, so full-
-scale steps down, up and down again near both ends of the range) in place
-of eight, and the power run stops one cycle after its averaging window. The
-table below gives the CPU time of each bench at tt before and after,
-measured with
-`signoff sim signoff/oleander_sar.toml BENCH --corner tt -j 1` on the
-schematic, with two to five other ngspice runs on the machine. The longest
-run is now dc8 at 5.5 CPU-minutes, so the whole-circuit benches are back on
-the tool's 30-minute time-out.
+through the fixture, conv converts four inputs (251, 4, 247 and 8, so
+full-scale steps down, up and down again near both ends of the range) in
+place of eight, and the power run stops one cycle after its averaging
+window. The table below gives the CPU time of each bench at tt before and
+after, measured on the schematic with
+`signoff sim signoff/oleander_sar.toml BENCH --corner tt -j 1` and two to
+five other ngspice runs on the machine. The longest run is now dc8 at 5.5
+CPU-minutes, so the whole-circuit benches are back on the tool's 30-minute
+time-out.
 
 | bench | before, CPU-min | after, CPU-min | codes before          | codes after |
 |-------|-----------------|----------------|-----------------------|-------------|
