@@ -4,6 +4,8 @@
 # ==========================================================================
 """Write sar_cdac.spice beside this script."""
 
+import argparse
+import math
 import pathlib
 
 # --------------------------------------------------------------------------
@@ -11,7 +13,10 @@ import pathlib
 # --------------------------------------------------------------------------
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_SIDE = 4.85          # um, 2 fF/um2 on (side + 0.15)^2 gives 50 fF at tt
-CT_SIDE = 1.00            # um, capm minimum width
+MIM_FF_PER_UM2 = 2.0
+MIM_EDGE = 0.15           # um added to each side by the fringe
+CT_MIN_SIDE = 1.00        # um, capm minimum width
+CP_FF = 51.0              # top-plate parasitic at tt from cdac_cp, schematic
 BANKS = (64, 32, 16, 8, 4, 2, 1)
 ROWS, COLUMNS = 8, 16     # core: 127 units and Ct
 BOTTOM_PER_UNIT_FF = 1.5  # met3 bottom plate to substrate and its straps
@@ -24,7 +29,25 @@ def line(name, top, bottom, side):
     return f"{name:<10}{top:<6}{bottom:<6}{MIM}  w={side:.2f}  l={side:.2f}"
 
 
-def main():
+def capacitance(side):
+    return MIM_FF_PER_UM2 * (side + MIM_EDGE) ** 2
+
+
+def terminating_side(parasitic):
+    """Ct side that makes Ct + Cp one unit, never below the capm minimum."""
+    wanted = capacitance(UNIT_SIDE) - parasitic
+    if wanted <= capacitance(CT_MIN_SIDE):
+        return CT_MIN_SIDE
+    return round(math.sqrt(wanted / MIM_FF_PER_UM2) - MIM_EDGE, 2)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write sar_cdac.spice")
+    parser.add_argument("--cp-ff", type=float, default=CP_FF, help="measured top-plate parasitic at tt, fF")
+    options = parser.parse_args(argv)
+    ct_side = terminating_side(options.cp_ff)
+    unit = capacitance(UNIT_SIDE)
+
     core = sum(BANKS) + 1
     assert core == ROWS * COLUMNS
     ring = 2 * (ROWS + COLUMNS) + 4
@@ -45,14 +68,18 @@ def main():
         for index in range(units):
             out.append(line(f"XU{bit}_{index}", "TOP", f"B{bit}", UNIT_SIDE))
 
+    if ct_side > CT_MIN_SIDE:
+        reason = f"Ct + Cp make one unit with Cp at {options.cp_ff:g} fF"
+    else:
+        reason = "capm minimum width"
     out += [
         "",
         "* terminating capacitor",
-        "* Ct + Cp should make one unit, with Cp the sampler, the comparator gate",
-        "* and the top-plate routing, whose estimate sits in the parent. Cp alone",
-        "* is 1.4 to 2.2 units, so Ct is held at the smallest capm the rules allow",
-        "* and the DAC steps are short by 0.4 to 0.8 % against the input.",
-        line("XCT", "TOP", "AVSS", CT_SIDE) + "    $ capm minimum width",
+        f"* Ct + Cp should make one unit, with Cp ({options.cp_ff:g} fF at tt) the sampler,",
+        "* the comparator gate and the top-plate routing, whose estimate sits in",
+        "* the parent. Ct is held at the smallest capm while Cp is above",
+        f"* {unit - capacitance(CT_MIN_SIDE):.1f} fF.",
+        line("XCT", "TOP", "AVSS", ct_side) + f"    $ {reason}",
     ]
 
     out += ["", f"* dummy ring around the {ROWS} x {COLUMNS} core, unit size so edge units match"]

@@ -1,5 +1,5 @@
 * ==========================================================================
-* sar_sampler.spice    top-plate sampling switch with dummy and clamp
+* sar_sampler.spice    top-plate sampling switch, pfet body switched
 * ==========================================================================
 .subckt sar_sampler VIN TOP TRK PARKD DVDD DVSS AVSS
 
@@ -22,9 +22,12 @@ XRQN2   REQ    PARKD  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0
 XRQN3   REQ    CLAMP  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.19  as=0.19  pd=1.88  ps=1.88
 
 * gate drivers
-XOBP    ONB    REQ    DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=2.00  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58    $ about 60 fF of switch gate, edge near 1 ns
-XOBN    ONB    REQ    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=1.00  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XONP    ON     ONB    DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=2.00  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58    $ about 45 fF of switch gate
+* The pfet turns off where ONB passes VIN less its threshold, so a slow ONB
+* edge moves the sampling instant with the input. The rising edge is made
+* fast for that reason.
+XOBP    ONB    REQ    DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=12.00 l=0.15  ad=3.48  as=3.48  pd=24.58 ps=24.58    $ about 200 fF of pfet gate, fast sampling edge
+XOBN    ONB    REQ    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=3.00  l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58    $ turn-on, not timed
+XONP    ON     ONB    DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=2.00  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58    $ nfet gate, delay and tie logic
 XONN    ON     ONB    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=1.00  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * clamp request, NOR of ON and PARKDB
@@ -34,22 +37,60 @@ XCQN1   CLAMP  ON     DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0
 XCQN2   CLAMP  PARKDB DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * --------------------------------------------------------------------------
+* body control
+* --------------------------------------------------------------------------
+* The pfet n-well (BP) is tied to VIN only about 30 ns after the gate opens,
+* once TOP has followed VIN, so a full-scale change between samples cannot
+* forward-bias the TOP junction into BP. The tie opens after the gate has
+* closed, and BP then returns to DVDD, never while the tie is on.
+
+* tie delay, a starved inverter into a MOS capacitor
+XDLP    SLOW   ON     DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=1.00  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58    $ recharges within a few ns of the gate closing
+XDLN    SLOW   ON     DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=8.00  ad=0.12  as=0.12  pd=1.42  ps=1.42    $ long, sets the tie delay
+XDLC    DVSS   SLOW   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=4.00  l=3.00  ad=1.16  as=1.16  pd=8.58  ps=8.58    $ about 100 fF of gate
+XDIP    LATE   SLOW   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=1.00  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58    $ minimum
+XDIN    LATE   SLOW   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* rail request, NOR of LATE and TIE
+XRLP1   RL1    LATE   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58    $ two in series
+XRLP2   RAIL   TIE    RL1    DVDD  sky130_fd_pr__pfet_01v8  w=1.50  l=0.15  ad=0.44  as=0.44  pd=3.58  ps=3.58
+XRLN1   RAIL   LATE   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XRLN2   RAIL   TIE    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XRBP    RAILB  RAIL   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=1.00  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58    $ minimum
+XRBN    RAILB  RAIL   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* tie request, NAND of ON, LATE and RAILB
+XTQP1   TIEB   ON     DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26    $ minimum NAND3
+XTQP2   TIEB   LATE   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XTQP3   TIEB   RAILB  DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XTQN1   TIEB   ON     TQ1    DVSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XTQN2   TQ1    LATE   TQ2    DVSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XTQN3   TQ2    RAILB  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XTIP    TIE    TIEB   DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=1.00  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58    $ minimum
+XTIN    TIE    TIEB   DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* BP tie to VIN and BP rail
+* The tie pfet sits in BP and is standard-Vt because it rests at Vsg = 0
+* from BP at DVDD to the input while holding and in power-down.
+XPTN    BP     TIE    VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=1.00  l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58    $ BP near VIN below 0.9 V at ss
+XPTP    BP     TIEB   VIN    BP    sky130_fd_pr__pfet_01v8      w=2.00  l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58    $ 3 pA from BP in power-down at ff, 125 C
+XPRP    BP     RAILB  DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26    $ minimum
+
+* --------------------------------------------------------------------------
 * transmission gate
 * --------------------------------------------------------------------------
 * Two fingers each, TOP on the shared middle diffusion to halve its junction.
-* At ss, -40 C both devices sit near threshold from 0.8 to 0.9 V, so the
-* time constant there is 2.5 times that at the ends. Widening the gate
-* shrinks that spread only in proportion, and every micron adds to Cp.
-XSN1    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=3.00  l=0.35  ad=0.44  as=0.87  pd=3.29   ps=6.58    $ L 0.35 beats 0.15 and 0.50 near 0.8 V at ss
-XSN2    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=3.00  l=0.35  ad=0.44  as=0.87  pd=3.29   ps=6.58
-XSP1    TOP    ONB    VIN    DVDD  sky130_fd_pr__pfet_01v8_lvt  w=8.00  l=0.35  ad=1.16  as=2.32  pd=8.29   ps=16.58   $ 0.85 V and up, 12.9 ns worst at ss
-XSP2    TOP    ONB    VIN    DVDD  sky130_fd_pr__pfet_01v8_lvt  w=8.00  l=0.35  ad=1.16  as=2.32  pd=8.29   ps=16.58
+* The pfet sits in its own n-well, BP, whose bias removes the body effect
+* near mid-scale while tracking. There are no charge-injection dummies,
+* because a dummy is on while holding and adds its channel to Cp, and the
+* differential array cancels most of the injected charge.
+XSN1    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=2.00  l=0.35  ad=0.29  as=0.58  pd=2.29   ps=4.58    $ the pfet carries mid-scale, so the nfet is kept small
+XSN2    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=2.00  l=0.35  ad=0.29  as=0.58  pd=2.29   ps=4.58
+XSP1    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=24.00 l=0.50  ad=3.48  as=6.96  pd=24.29  ps=48.58   $ L 0.50 leaks a tenth of L 0.35 while holding
+XSP2    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=24.00 l=0.50  ad=3.48  as=6.96  pd=24.29  ps=48.58
 
-* --------------------------------------------------------------------------
-* charge-injection dummies, half size, opposite phase
-* --------------------------------------------------------------------------
-XDN     TOP    ONB    TOP    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=3.00  l=0.35  ad=0.87  as=0.87  pd=6.58   ps=6.58    $ half of 2 x 3.00
-XDP     TOP    ON     TOP    DVDD  sky130_fd_pr__pfet_01v8_lvt  w=8.00  l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ half of 2 x 8.00
+* n-well of the switch pfet to substrate
+XJBP    AVSS   BP     sky130_fd_pr__model__parasitic__diode_pd2nw  area=90  perim=46    $ 18 x 5 um well
 
 * --------------------------------------------------------------------------
 * power-down clamp
@@ -66,4 +107,10 @@ CWON    ON      DVSS  3f
 CWOB    ONB     DVSS  3f
 CWCL    CLAMP   DVSS  1f
 CWVI    VIN     AVSS  3f
+CWSL    SLOW    DVSS  1f
+CWRL    RAIL    DVSS  1f
+CWRB    RAILB   DVSS  2f
+CWTI    TIE     DVSS  1f
+CWTQ    TIEB    DVSS  2f
+CWBP    BP      AVSS  3f
 .ends sar_sampler

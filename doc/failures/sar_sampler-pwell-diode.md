@@ -1,0 +1,26 @@
+# sar_sampler: a p-well over deep n-well breaks the transient
+
+The first body-switched sampler put the switch nfet in its own p-well (BN)
+over a deep n-well at DVDD, with the p-well to deep n-well junction as the
+kit's sky130_fd_pr__model__parasitic__diode_pw2dn. Every sampler_tau run at
+ss of that netlist stopped with "timestep too small" during tracking, and
+BN sat 20 to 60 mV off VIN although its tie was on.
+
+The kit's diode models in the combined library carry a series resistance of
+about 1e-9 ohm, which ngspice does not scale with the area given in square
+microns. The junction then settles only to within a few microamperes of
+Kirchhoff's law at its anode, because a difference of one rounding step on
+a node near 1 V already carries that much current. An operating point of
+the diode alone, anode fed from 1.1 V through 35 kohm and cathode at
+1.62 V, puts the anode 77 mV above its source while the cathode supplies
+under 1 pA. The same test with the model's series resistance removed is
+exact, and the error moves with the area and the feed resistance, with
+either sign. pw2nd_05v5, pd2nw_05v5, ps2dn and pd2nw all behave this way.
+A junction whose anode is a supply (AVSS) is not affected.
+
+The nfet therefore stays on the substrate, and only the pfet n-well (BP)
+follows the input. Its junction to the substrate has its anode on AVSS.
+The full version, built without the p-well diode, gave 0.77 mV of
+held-sample distortion at ss against 0.79 mV for the pfet-only version at
+the same stage of sizing (scratch runs of sample_dist, schematic), so
+little is lost.
