@@ -1,13 +1,34 @@
-# sar_sampler: tracking time constant peaks between 0.8 and 0.9 V at ss
+# sar_sampler: tracking time constant peaks near mid-scale at ss
 
-The first sampler (nfet_01v8_lvt 2 x 2 um at L = 0.5 um, pfet_01v8_lvt 2 x
-8 um at L = 0.35 um) gave 7.5, 13.5 and 5.0 ns at 0.4, 0.9 and 1.4 V in a
-`signoff sim` of sampler_tau at ss, -40 C, 1.62 V, on the schematic. An
-operating-point scan of the same switch showed its on-resistance peaking
-at 2.0 kOhm near 0.8 V, between the three bench levels, where tau would
-pass 15 ns. Both devices sit near threshold there. The nfet now runs at L
-= 0.35 um (2 x 3 um), which conducts more per area near 0.8 V than 0.15
-or 0.5 um. The bench now reads eleven levels from 0.4 to 1.4 V, and in
-the full signoff run of 2026-12-24 (schematic) the worst is 12.9 ns at
-0.9 V. The spread over input is still 8.1 ns against a 2 ns target and
-stays listed as a miss.
+The first sampler had both switch devices on fixed bodies, the nfet on
+AVSS and the pfet on DVDD. At ss, -40 C, 1.62 V both sit near threshold
+from 0.8 to 0.9 V with body effect, and sampler_tau read 12.9 ns at 0.9 V
+against 4.9 ns at the ends (full signoff run of 2026-12-24, schematic).
+Along a full-scale sine at 7/16 of the sample rate that spread gave 2.6 mV
+rms of held-sample distortion at ss (sample_dist, schematic), against the
+1.0 mV budget.
+
+The pfet now sits in its own n-well (BP), which is tied to the input while
+tracking and returned to DVDD while holding and in power-down. With its
+body at the source the pfet conducts from about 0.8 V up at ss, so it
+carries mid-scale, and it is 2 x 24 um at L = 0.5 um. The longer channel
+cuts its hold leakage near a 1.4 V input at low DVDD by about ten times
+against L = 0.35 um. The pfet gate driver was widened as well, because a
+slow ONB edge moves the sampling instant with the input (0.79 to 0.68 mV at
+ss, scratch runs).
+
+The figures below come from `signoff sim signoff/oleander_sar.toml
+sampler_tau cdac_cp --corner tt,ss,ff -j 2` and `signoff sim
+signoff/oleander_sar.toml sample_dist --corner tt,ss,ff -j 2`, on the
+schematic.
+
+| Corner | tau worst | tau spread | dist_mv, first cut | dist_mv, now |
+|---|---|---|---|---|
+| tt | 4.6 ns at 0.5 V | 2.0 ns | 0.25 | 0.36 |
+| ss | 9.5 ns at 0.7 V | 5.9 ns | 2.60 | 0.67 |
+| ff | 3.5 ns at 0.4 V | 1.2 ns | 0.02 | 0.09 |
+
+The worst time constant at ss has moved to 0.7 V, where the nfet still has
+its body on AVSS and the pfet is not yet on. The spread stays above the
+2 ns design target, but the held-sample distortion row is met at every
+corner.
