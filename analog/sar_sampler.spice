@@ -39,7 +39,7 @@ XCQN2   CLAMP  PARKDB DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0
 * --------------------------------------------------------------------------
 * body control
 * --------------------------------------------------------------------------
-* The pfet n-well (BP) is tied to VIN only about 30 ns after the gate opens,
+* The pfet n-well (BP) is tied to VIN only 14 to 21 ns after the gate opens,
 * once TOP has followed VIN, so a full-scale change between samples cannot
 * forward-bias the TOP junction into BP. The tie opens after the gate has
 * closed, and BP then returns to DVDD, never while the tie is on.
@@ -90,7 +90,7 @@ XSP1    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=24.00 l=0.50  
 XSP2    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=24.00 l=0.50  ad=3.48  as=6.96  pd=24.29  ps=48.58
 
 * n-well of the switch pfet to substrate
-XJBP    AVSS   BP     sky130_fd_pr__model__parasitic__diode_pd2nw  area=90  perim=46    $ 18 x 5 um well
+XJBP    AVSS   BP     sky130_fd_pr__model__parasitic__diode_pd2nw  area=130  perim=62    $ 26 x 5 um well
 
 * --------------------------------------------------------------------------
 * power-down clamp

@@ -61,10 +61,13 @@ XLDN    COMPN DVSS DVSS DVDD DVDD LOADN  sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
+option reltol=2e-4
 set wr_singlescale
 set wr_vecnames
 save trk xana.topp xana.topn
-tran 1n 30.7u 0 5n
+* A 5 ns step with the default reltol reads 10 % low at tt, so both are
+* tightened here.
+tran 0.5n 30.7u 0 1n
 wrdata sample_dist.txt trk xana.topp xana.topn
 .endc
 .end

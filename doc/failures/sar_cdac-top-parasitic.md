@@ -13,7 +13,8 @@ gate about 24 fF and the top-plate wiring 20 fF. Most of the sampler share
 was the dummies, which are on while holding, so their channels sit on TOP
 (about 3.8 fF per micron of width). The differential array cancels most of
 the injected charge without them (sample_dist at tt rose from 0.25 to
-0.30 mV with the first-cut switch and no dummies, scratch run). In attempt 2
+0.30 mV with the first-cut switch and no dummies, scratch runs with a 5 ns
+step). In attempt 2
 the switch itself adds about 14 fF (2 x 2 um nfet, 2 x 24 um pfet at L =
 0.5 um), and the comparator gate and wiring remain at 44 fF, 0.88 units on
 their own. The figures of attempt 2 come from `signoff sim

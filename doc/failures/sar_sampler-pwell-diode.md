@@ -22,5 +22,5 @@ The nfet therefore stays on the substrate, and only the pfet n-well (BP)
 follows the input. Its junction to the substrate has its anode on AVSS.
 The full version, built without the p-well diode, gave 0.77 mV of
 held-sample distortion at ss against 0.79 mV for the pfet-only version at
-the same stage of sizing (scratch runs of sample_dist, schematic), so
-little is lost.
+the same stage of sizing (scratch runs of sample_dist with a 5 ns step,
+schematic), so little is lost.

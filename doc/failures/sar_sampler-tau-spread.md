@@ -15,18 +15,19 @@ carries mid-scale, and it is 2 x 24 um at L = 0.5 um. The longer channel
 cuts its hold leakage near a 1.4 V input at low DVDD by about ten times
 against L = 0.35 um. The pfet gate driver was widened as well, because a
 slow ONB edge moves the sampling instant with the input (0.79 to 0.68 mV at
-ss, scratch runs).
+ss, scratch runs with a 5 ns step).
 
 The figures below come from `signoff sim signoff/oleander_sar.toml
 sampler_tau cdac_cp --corner tt,ss,ff -j 2` and `signoff sim
 signoff/oleander_sar.toml sample_dist --corner tt,ss,ff -j 2`, on the
-schematic.
+schematic. The first-cut column is the same sample_dist deck with the
+first-cut sampler put back (scratch runs).
 
 | Corner | tau worst | tau spread | dist_mv, first cut | dist_mv, now |
 |---|---|---|---|---|
-| tt | 4.6 ns at 0.5 V | 2.0 ns | 0.25 | 0.36 |
+| tt | 4.6 ns at 0.5 V | 2.0 ns | 0.27 | 0.40 |
 | ss | 9.5 ns at 0.7 V | 5.9 ns | 2.60 | 0.67 |
-| ff | 3.5 ns at 0.4 V | 1.2 ns | 0.02 | 0.09 |
+| ff | 3.5 ns at 0.4 V | 1.2 ns | 0.04 | 0.14 |
 
 The worst time constant at ss has moved to 0.7 V, where the nfet still has
 its body on AVSS and the pfet is not yet on. The spread stays above the
