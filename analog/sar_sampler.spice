@@ -39,7 +39,7 @@ XCQN2   CLAMP  PARKDB DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0
 * --------------------------------------------------------------------------
 * body control
 * --------------------------------------------------------------------------
-* The pfet n-well (BP) is tied to VIN only 14 to 21 ns after the gate opens,
+* The pfet n-well (BP) is tied to VIN only 15 to 21 ns after the gate opens,
 * once TOP has followed VIN, so a full-scale change between samples cannot
 * forward-bias the TOP junction into BP. The tie opens after the gate has
 * closed, and BP then returns to DVDD, never while the tie is on.
