@@ -44,7 +44,7 @@ $(COSIM)/sar_ctrl_cosim.so: $(CTRL_RTL) $(SHIM)
 	$(VERILATOR) $(VL_FLAGS) --build --exe -j 2 $(SHIM) $(CTRL_RTL)
 	$(CXX) -shared -o $@.partial $(COSIM_OBJ)/verilator_shim.o $(COSIM_OBJ)/verilated.o \
 	    $(COSIM_OBJ)/verilated_threads.o $(COSIM_OBJ)/Vlng__ALL.a -pthread -latomic
-	mv $(@:.gds=.partial.gds) $@
+	mv $@.partial $@
 
 # ==========================================================================
 # Testbench stimulus
