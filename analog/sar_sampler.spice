@@ -25,7 +25,7 @@ XRQN3   REQ    CLAMP  DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0
 * The pfet turns off where ONB passes VIN less its threshold, so a slow ONB
 * edge moves the sampling instant with the input. The rising edge is made
 * fast for that reason.
-XOBP    ONB    REQ    DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=12.00 l=0.15  ad=3.48  as=3.48  pd=24.58 ps=24.58    $ about 200 fF of pfet gate, fast sampling edge
+XOBP    ONB    REQ    DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=6.00  l=0.15  ad=1.74  as=1.74  pd=12.58 ps=12.58    $ about 75 fF of pfet gate, fast sampling edge
 XOBN    ONB    REQ    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=3.00  l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58    $ turn-on, not timed
 XONP    ON     ONB    DVDD   DVDD  sky130_fd_pr__pfet_01v8  w=2.00  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58    $ nfet gate, delay and tie logic
 XONN    ON     ONB    DVSS   DVSS  sky130_fd_pr__nfet_01v8  w=1.00  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -81,16 +81,18 @@ XPRP    BP     RAILB  DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  
 * --------------------------------------------------------------------------
 * Two fingers each, TOP on the shared middle diffusion to halve its junction.
 * The pfet sits in its own n-well, BP, whose bias removes the body effect
-* near mid-scale while tracking. There are no charge-injection dummies,
-* because a dummy is on while holding and adds its channel to Cp, and the
-* differential array cancels most of the injected charge.
-XSN1    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=2.00  l=0.35  ad=0.29  as=0.58  pd=2.29   ps=4.58    $ the pfet carries mid-scale, so the nfet is kept small
-XSN2    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=2.00  l=0.35  ad=0.29  as=0.58  pd=2.29   ps=4.58
-XSP1    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=24.00 l=0.50  ad=3.48  as=6.96  pd=24.29  ps=48.58   $ L 0.50 leaks a tenth of L 0.35 while holding
-XSP2    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=24.00 l=0.50  ad=3.48  as=6.96  pd=24.29  ps=48.58
+* near mid-scale while tracking. There are no charge-injection dummies. A
+* dummy is on while holding, so its channel adds to Cp, and the gain error
+* that adds matches the injection it removes. Both devices inject more
+* charge the higher the input, so the switch area is held small: a pfet of
+* 2 x 24 um at L = 0.5 um read codes 2 LSB out at both ends.
+XSN1    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=3.00  l=0.35  ad=0.44  as=0.87  pd=3.29   ps=6.58    $ L 0.35 beats 0.15 and 0.50 near 0.8 V at ss
+XSN2    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=3.00  l=0.35  ad=0.44  as=0.87  pd=3.29   ps=6.58
+XSP1    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=12.00 l=0.35  ad=1.74  as=3.48  pd=12.29  ps=24.58   $ carries mid-scale once its body follows the input, 0.79 mV held distortion at ss
+XSP2    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=12.00 l=0.35  ad=1.74  as=3.48  pd=12.29  ps=24.58
 
 * n-well of the switch pfet to substrate
-XJBP    AVSS   BP     sky130_fd_pr__model__parasitic__diode_pd2nw  area=130  perim=62    $ 26 x 5 um well
+XJBP    AVSS   BP     sky130_fd_pr__model__parasitic__diode_pd2nw  area=80  perim=42    $ 16 x 5 um well
 
 * --------------------------------------------------------------------------
 * power-down clamp

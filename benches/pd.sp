@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 save avdd avss dvdd dvss vinp vinn vinp_src vinn_src
 save i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vvcm)
-save xdut.xana.topp xdut.xana.topn
+save xdut.xana.topp xdut.xana.topn xdut.xana.xsp.bp xdut.xana.xsn.bp
 save xdut.xana.bp6 xdut.xana.bp5 xdut.xana.bp4 xdut.xana.bp3 xdut.xana.bp2 xdut.xana.bp1 xdut.xana.bp0
 save xdut.xana.bn6 xdut.xana.bn5 xdut.xana.bn4 xdut.xana.bn3 xdut.xana.bn2 xdut.xana.bn1 xdut.xana.bn0
 save xdut.xana.xcmp.rampp xdut.xana.xcmp.rampn xdut.xana.xcmp.srcp xdut.xana.xcmp.srcn
@@ -79,6 +79,8 @@ end
 * --------------------------------------------------------------------------
 let avss_topp = v(xdut.xana.topp)
 let avss_topn = v(xdut.xana.topn)
+let dvdd_wellp = v(xdut.xana.xsp.bp)
+let dvdd_welln = v(xdut.xana.xsn.bp)
 let dvss_bp6 = v(xdut.xana.bp6)
 let dvss_bp5 = v(xdut.xana.bp5)
 let dvss_bp4 = v(xdut.xana.bp4)
@@ -107,6 +109,6 @@ let avdd_gatep = v(xdut.xana.xcmp.gatep)
 let avdd_gaten = v(xdut.xana.xcmp.gaten)
 let avss_outp = v(xdut.xana.outp)
 let avss_outn = v(xdut.xana.outn)
-wrdata pd.txt avdd avss dvdd dvss avss_topp avss_topn dvss_bp6 dvss_bp5 dvss_bp4 dvss_bp3 dvss_bp2 dvss_bp1 dvss_bp0 dvss_bn6 dvss_bn5 dvss_bn4 dvss_bn3 dvss_bn2 dvss_bn1 dvss_bn0 avdd_rampp avdd_rampn avdd_srcp avdd_srcn avss_detp avss_detn avdd_detbp avdd_detbn avss_crossp avss_crossn avdd_gatep avdd_gaten avss_outp avss_outn
+wrdata pd.txt avdd avss dvdd dvss avss_topp avss_topn dvdd_wellp dvdd_welln dvss_bp6 dvss_bp5 dvss_bp4 dvss_bp3 dvss_bp2 dvss_bp1 dvss_bp0 dvss_bn6 dvss_bn5 dvss_bn4 dvss_bn3 dvss_bn2 dvss_bn1 dvss_bn0 avdd_rampp avdd_rampn avdd_srcp avdd_srcn avss_detp avss_detn avdd_detbp avdd_detbn avss_crossp avss_crossn avdd_gatep avdd_gaten avss_outp avss_outn
 .endc
 .end

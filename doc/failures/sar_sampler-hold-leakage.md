@@ -17,3 +17,11 @@ would meet it, but with its body at the source it conducts about seven
 times less near 1.0 V at ss, so it would have to be several times wider
 and Cp would grow. The second figure stays listed as a miss until the
 crossing benches are built.
+
+The L = 0.5 um pfet did not stay: at the width it needed, its channel
+charge added 2 LSB of gain to the codes (sar_sampler injection note). The
+pfet is now 2 x 12 um at L = 0.35 um, so the hold leak is back near the
+first cut's. At ff, 125 C with AVDD and DVDD at 1.62 V, conv reads 6 for
+the input at 8, a 2 LSB miss (`signoff sim signoff/oleander_sar.toml conv
+--corner ff --at vdd=1.62 --at dvdd=1.62`, 2026-12-25). The case is kept
+as the project row convert_low_supply and is listed.

@@ -33,3 +33,11 @@ The worst time constant at ss has moved to 0.7 V, where the nfet still has
 its body on AVSS and the pfet is not yet on. The spread stays above the
 2 ns design target, but the held-sample distortion row is met at every
 corner.
+
+With the comparator extracted, the 2 x 24 um pfet put its channel charge
+on the held plates as a 2 LSB gain error (sar_sampler injection note), so
+the pfet is now 2 x 12 um at L = 0.35 um with no dummies. `signoff sim
+signoff/oleander_sar.toml sampler_tau --corner tt,ss,ff -j 3` then reads
+3.7, 7.5 and 2.9 ns worst, with a spread of 0.67, 3.46 and 0.30 ns, and
+sample_dist at ss reads 0.79 mV (schematic sampler, comparator extracted,
+2026-12-25). The spread at ss stays above its 2 ns target and is listed.
