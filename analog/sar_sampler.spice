@@ -92,7 +92,10 @@ XSP1    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=12.00 l=0.35  
 XSP2    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=12.00 l=0.35  ad=1.74  as=3.48  pd=12.29  ps=24.58
 
 * n-well of the switch pfet to substrate
-XJBP    AVSS   BP     sky130_fd_pr__model__parasitic__diode_pd2nw  area=80  perim=42    $ 16 x 5 um well
+* The kit's well diode stalls the whole-circuit transient once BP follows a
+* high input (wake took over 30 minutes at tt), so the 16 x 5 um well is an
+* estimated capacitance. Its leakage at 125 C is far below the tie's.
+CWBPW   BP      AVSS  10f    $ about 80 um2 of n-well and its sidewall
 
 * --------------------------------------------------------------------------
 * power-down clamp

@@ -11,8 +11,12 @@ passives), ss (1.62 V, −40 °C, resistors and capacitors high) and ff
 every process corner from −40 to 125 °C on 1.62 to 1.98 V, with AVDD and
 DVDD free within that range, so some crossings of these ranges lie outside
 the three corners. Each block's shortest bench was run once at these
-crossings, outside CI, on the schematic with estimated wire loads. Every
-figure in this document comes from these crossing runs of 2026-12-25.
+crossings, outside CI, on 2026-12-25. Sections 2 and 3 were run on the
+schematic with estimated wire loads, before the comparator was drawn and
+before the sampler's pfet well was switched. Section 4 repeats the
+comparator's bench with its extracted layout, and section 5 gives the
+whole circuit at the fast, hot and low-supply crossing with the sampler as
+built.
 
 1. Crossings
 ------------
@@ -219,3 +223,71 @@ Both crossings read the same codes as tt (252, 3, 248 and 7 from the same
 bench at tt), so the comparator outputs on AVDD drive the DVDD logic with
 either supply 0.36 V above the other. The bank 64 step misses its 0.25 LSB
 row at both crossings as it does at tt, where it reads 0.386 LSB.
+
+4. Comparator, extracted
+------------------------
+
+The comparator's decision time at 1 mV was run again with its extracted
+layout at each crossing, with the same commands and the same swap of the
+passive sections. The worse of both input signs is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Crossing
+     - Decision at -40 C, ns
+     - Decision at 125 C, ns
+   * - ss, reference (1.62 V)
+     - 26.6
+     - 20.4
+   * - slow, high supply (1.98 V)
+     - 25.8
+     - 20.6
+   * - ss, AVDD 1.62 V, DVDD 1.98 V
+     - 26.5
+     - 20.3
+   * - ss, AVDD 1.98 V, DVDD 1.62 V
+     - 25.9
+     - 20.7
+   * - ff, reference (1.98 V)
+     - 15.6
+     - 13.0
+   * - fast, low supply (1.62 V)
+     - 16.0
+     - 12.9
+   * - ff, AVDD 1.62 V, DVDD 1.98 V
+     - 16.0
+     - 12.8
+   * - ff, AVDD 1.98 V, DVDD 1.62 V
+     - 15.7
+     - 13.1
+   * - tt, AVDD 1.62 V, DVDD 1.98 V
+     - 20.7
+     - 16.2
+   * - tt, AVDD 1.98 V, DVDD 1.62 V
+     - 20.3
+     - 16.6
+   * - slow transistors, low passives (1.62 V)
+     - 19.2
+     - 15.0
+   * - fast transistors, high passives (1.98 V)
+     - 22.4
+     - 18.2
+
+The extracted comparator decides within 27 ns everywhere, against the
+60 ns of the specification and the 40 ns design budget. Slow and cold stays
+the worst case.
+
+5. Whole circuit, fast and hot at low supply
+--------------------------------------------
+
+With the sampler as built (pfet well switched, 2 x 12 um at L = 0.35 um)
+and the comparator extracted, ``signoff sim signoff/oleander_sar.toml conv
+--corner ff --at vdd=1.62 --at dvdd=1.62 -j 1`` reads 251, 3, 248 and 6
+for inputs at the centres of 251, 4, 247 and 8. The last code misses by
+2 LSB. There the switch pfet, with its gate and well at DVDD, sits only
+0.22 V from turn-on when the input is near 1.4 V, and leaks into the held
+plate of the N side. The case is kept as the project row
+convert_low_supply and is listed as a miss. The sampler's tracking time
+constant at the crossings was not run again with the sampler as built.

@@ -13,9 +13,11 @@ precharged capacitor through an input nfet degenerated with res_high_po,
 and a NAND arbiter passes the first edge, so the comparator draws no
 static current. One conversion takes twelve cycles of a 6 MHz clock.
 
-This is a first cut. Every analog block is built from kit transistors and
-capacitors and the controller is co-simulated from SystemVerilog. Nothing
-is drawn yet, so every figure below comes from the schematic.
+Every analog block is built from kit transistors and capacitors, and the
+controller is co-simulated from SystemVerilog. The comparator core is drawn
+by a klayout.db script and simulated from its extracted layout in every
+bench that holds it. The other blocks are schematics with estimated wire
+loads.
 
 ## 1. Block diagram
 
@@ -34,11 +36,11 @@ CLK START PD ─► sar_ctrl ── TRK PARK EN[6:0] DIR[6:0] CKC ◄───�
 
 | Block            | Source                        | Contents |
 |------------------|-------------------------------|----------|
-| sar_sampler (×2) | analog/sar_sampler.spice      | lvt transmission gate, half-size dummy, top-plate clamp |
+| sar_sampler (×2) | analog/sar_sampler.spice      | lvt transmission gate whose pfet well follows the input while tracking, top-plate clamp |
 | sar_cdac (×2)    | analog/sar_cdac.spice         | 127 MIM units of 50 fF in banks 64 to 1, Ct, dummy ring (written by sar_cdac.py) |
 | sar_driver (×14) | analog/sar_driver.spice       | VREFP, VREFN and VCM switches, break-before-make, slow pull-down in PD |
-| sar_park         | analog/sar_park.spice         | clockless delay from PARK to PARKD, about 2 µs (driver_settle, full run) |
-| sar_comparator   | analog/sar_comparator.spice   | two voltage-to-time converters, NAND arbiter, metastability filter |
+| sar_park         | analog/sar_park.spice         | clockless delay from PARK to PARKD, about 2 µs |
+| sar_comparator   | analog/sar_comparator.spice, layout/sar_comparator.py | two voltage-to-time converters, NAND arbiter, metastability filter; drawn in common centroid |
 | sar_analog       | analog/sar_analog.spice       | the leaves above and sky130_fd_sc_hd buffers at the controller |
 | sar_ctrl         | rtl/sar_ctrl.sv               | twelve-cycle conversion, asynchronous PD with a two-flop release |
 | sar_macro        | analog/sar_macro.spice        | pin buffers, the controller through d_cosim, sar_analog |
@@ -141,13 +143,15 @@ took 2810 s (47 minutes) of wall time on eight cores, against an aim of
 ## 5. Tools and commands
 
 The project needs ngspice 45 with d_cosim, Verilator, Python 3 with NumPy
-and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off
-tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+and pytest, a Python with the klayout module (`$PYTHON_EXE`, python3 by
+default), Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, and
+`signoff`, the sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 While rows stay open it ends in SIGNOFF OPEN.
 
 Eight DC inputs are converted on the whole circuit at the typical corner
-by the command below, which runs dc8 at tt. That run took 29 minutes of
-wall time in the full run.
+by the command below, which runs dc8 at tt, about 5 CPU-minutes. The
+comparator's layout is written to build/layout/sar_comparator.gds by
+`make layout`, which `make all` includes.
 
 ```
 make convert
@@ -159,18 +163,21 @@ and the tests of the measurement package run with
 make test
 ```
 
-`.ci/run` installs what it uses, builds the controller, runs
-`signoff run` on each configuration in `signoff/`, prints
-`signoff/pending` and runs `make test`.
+`.ci/run` installs what it uses, builds the controller, the stimulus and
+the layout, runs `signoff run` on each configuration in `signoff/`
+(oleander_sar.toml for the macro, sar_comparator.toml for the drawn
+comparator), prints `signoff/pending` and runs `make test`. Its last line
+gives the wall time and the CPU total of the run.
 
 ## 6. Files
 
 | Folder     | Contents |
 |------------|----------|
 | analog/    | one SPICE subcircuit a block |
+| layout/    | the comparator's klayout.db script and its picture script |
 | rtl/       | the controller and its d_cosim wrapper |
 | benches/   | ngspice testbenches, the stimulus and its generator |
 | sarmeas/   | Python measurement of codes, steps, timing and spectra |
-| tests/     | pytest tests of sarmeas |
+| tests/     | pytest tests of sarmeas, and the planted faults in tests/faults/ |
 | signoff/   | the sign-off configuration, the locked limits and the pending list |
-| doc/       | datasheet, design review, design failure notes |
+| doc/       | datasheet, design review, crossings, design failure notes, plots |
