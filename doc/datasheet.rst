@@ -1,5 +1,5 @@
 .. ==========================================================================
-.. datasheet.rst    oleander_sar datasheet, first cut
+.. datasheet.rst    oleander_sar datasheet
 .. ==========================================================================
 
 oleander_sar datasheet
@@ -7,15 +7,18 @@ oleander_sar datasheet
 
 oleander_sar is an 8-bit, 500 kS/s, fully differential SAR ADC macro on
 SKY130. The input is sampled on the top plates of two binary MIM arrays
-through lvt transmission gates, and the bottom plates are switched with
+through lvt transmission gates, whose pfet well follows the input while
+tracking, and the bottom plates are switched with
 Vcm-based switching, so the top-plate common mode stays near 0.9 V. The
 comparator is a pair of voltage-to-time converters with a NAND arbiter and
 draws no static current. The controller is synthesisable SystemVerilog on
 sky130_fd_sc_hd.
 
-Every figure in this datasheet comes from the schematic, with estimated
-wire loads and junction areas, and names the run that made it. Nothing is
-drawn yet.
+The comparator core is drawn, and every bench that holds it simulates its
+extracted layout (capacitance only). The samplers, arrays, drivers, park
+delay and interface are schematics with estimated wire loads and junction
+areas. Each figure below names the run that made it and says which of the
+two it comes from.
 
 1. Conversion
 -------------
@@ -72,23 +75,23 @@ clamps both top plates to AVSS. The table below gives the timing.
      - 34
      - ns
 
-The figures come from ``driver_settle`` in the full run. PARK is the
+The figures come from ``driver_settle`` in the full run of 2026-12-24, before the sampler was changed. PARK is the
 controller's reset, which is released through two flops on the clock after
 PD falls. PARKD follows PARK within about 40 ns, because the park delay
 empties its ramp at once, so waking needs no wait for the park delay and
 the macro is tracking within four cycles. A conversion started 4 µs after
-PD falls converts within 1 LSB at every corner (``wake``, full run).
+PD falls converts within 1 LSB at every corner (``wake``, CI run of 2026-12-25).
 
 3. Electrical characteristics
 -----------------------------
 
 The table below holds the main figures at the three corners of the
 sign-off configuration: tt (1.8 V, 27 °C), ss (1.62 V, −40 °C) and ff (1.98 V,
-125 °C). "Full run" is ``signoff run signoff/oleander_sar.toml -j 8`` of
-2026-12-24. conv at ss and tt and dc8 at ss and ff, which the full run
-stopped at its time-out, come from the same decks run on their own, as
-section 3 of the oleander_sar overview gives. All figures are from the
-schematic.
+125 °C). Every figure comes from the CI run of 2026-12-25 at d435778
+(``signoff run signoff/oleander_sar.toml`` on a clean clone). The rows
+marked extracted simulate the comparator's extracted layout, and so do the
+whole-circuit rows (conv, dc8, wake, pd, power), while the samplers,
+arrays, drivers and park delay stay schematics in every row.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +121,7 @@ schematic.
      - 12
      - cycles
      - conv
-   * - Worst code error, eight back-to-back conversions
+   * - Worst code error, four back-to-back conversions with full-scale steps
      - 1
      - 1
      - 1
@@ -130,63 +133,87 @@ schematic.
      - 1
      - LSB
      - dc8
-   * - Worst DAC step error
-     - 0.25
-     - 0.38
-     - 0.60
+   * - Worst DAC step error in a conversion
+     - 0.115
+     - 0.201
+     - 0.304
      - LSB
      - conv
-   * - Comparator decision time at 1 mV
-     - 21.5
-     - 14.9
-     - 10.7
+   * - Worst bank step against 2^k, array gain taken out
+     - 0.030
+     - 0.049
+     - 0.049
+     - LSB
+     - bank_steps
+   * - Array gain error from Cp, code 247
+     - 0.15
+     - 0.30
+     - 0.62
+     - LSB
+     - cdac_cp
+   * - Top-plate parasitic Cp
+     - 1.12
+     - 1.30
+     - 1.69
+     - units
+     - cdac_cp
+   * - Comparator decision time at 1 mV, extracted
+     - 26.6
+     - 18.2
+     - 13.0
      - ns
      - comp_delay
-   * - Comparator offset sigma, 40 samples
+   * - Comparator offset sigma, 40 samples, extracted
      -
-     - 2.55
+     - 2.47
      -
      - mV
      - comp_offset
-   * - Comparator noise, rms, .noise estimate
-     - 0.21
-     - 0.31
-     - 0.46
+   * - Comparator noise, rms, .noise estimate, extracted
+     - 0.19
+     - 0.25
+     - 0.35
      - mV
      - comp_noise
+   * - Held-sample distortion, 0.98 V sine at 218.75 kHz
+     - 0.78
+     - 0.19
+     - 0.08
+     - mV rms
+     - sample_dist
    * - Tracking time constant, worst input
-     - 12.9
-     - 4.8
-     - 3.4
+     - 7.5
+     - 3.7
+     - 2.9
      - ns
      - sampler_tau
-   * - Top-plate parasitic Cp
-     - 1.55
-     - 1.85
-     - 2.17
-     - units
-     - cdac_cp
-   * - Supply power at 500 kS/s, transistors only
+   * - Bank 64 settling error after 83 ns
+     - 0.032
+     - 0.033
+     - 0.049
+     - LSB
+     - driver_settle
+   * - Supply and reference power at 500 kS/s, transistors only
      -
-     - 11.3
+     - 13.5
      -
      - µW
      - power
    * - AVDD current in power-down
-     - 2.8e-5
-     - 3.8e-5
-     - 0.0036
+     - 4.6e-5
+     - 5.8e-5
+     - 0.0039
      - µA
      - pd
    * - DVDD current in power-down
      - 0.26
-     - 0.31
-     - 26.4
+     - 0.32
+     - 27.6
      - µA
      - pd
-   * - Input-pin current in power-down
-     - 2.7e-6
-     - 7.1e-6
+   * - Input-pin current in power-down, 1.37 V input
+     - 3.3e-6
+     - 8.0e-6
      - 0.0011
      - µA
      - pd
@@ -197,19 +224,55 @@ schematic.
      - LSB
      - wake
 
+The codes behind the code errors are listed below (same CI run), for
+inputs at the centres of the codes named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Bench, inputs
+     - ss
+     - tt
+     - ff
+   * - conv, 251 4 247 8
+     - 252 3 248 7
+     - 252 3 248 7
+     - 252 3 248 7
+   * - dc8, 8 40 72 104 151 183 215 247
+     - 7 40 72 104 151 183 215 248
+     - 7 39 72 104 151 183 216 248
+     - 7 39 71 104 151 184 216 248
+   * - wake, 20 128 235
+     - 20 128 235
+     - 19 128 236
+     - 19 128 236
+
+The codes lie outward of the ideal at both ends, because Cp shortens every
+DAC step against the held input. At ff, 125 C with both supplies at
+1.62 V, a crossing of the ranges, conv reads 251 3 248 6, a 2 LSB miss at
+the low end from the sampler pfet's hold leakage (project row
+convert_low_supply, listed).
+
 4. Area
 -------
 
-Nothing is drawn, so the area is an estimate. The two MIM arrays hold 358
-units of 4.85 µm square, about 12 900 µm² at a 6 µm pitch. The comparator
-needs about 2 500 µm² (two 75 fF ramp capacitors and 1 370 µm² of
-res_high_po), and the samplers, drivers and park delay are allowed about
-1 500 µm², a rough figure that was not summed device by device. A Yosys
-synthesis of the controller (synth and abc onto the tt Liberty of
-sky130_fd_sc_hd, run on 2026-12-25 outside CI) gives
-1 660 µm² of cells, about 2 400 µm² when placed at 70 % utilisation. With
-half as much again for wiring and guard rings the macro needs about
-0.03 mm².
+The comparator core is drawn in 94.5 x 66.6 um, 6288 um2, with 319.5 fF of
+extracted wiring, of which 137.7 fF lies between AVDD and AVSS on the rings
+and rails (``signoff run signoff/sar_comparator.toml``, extracted layout).
+The rest is not drawn, so its area is an estimate. The two MIM arrays hold
+358 units of 4.85 um square, about 12 900 um2 at a 6 um pitch. The
+samplers, drivers and park delay are allowed about 1 500 um2, a rough
+figure that was not summed device by device. A Yosys synthesis of the
+controller (synth and abc onto the tt Liberty of sky130_fd_sc_hd, run on
+2026-12-25 outside CI) gives 1 660 um2 of cells, about 2 400 um2 when
+placed at 70 % utilisation. With half as much again for wiring and guard
+rings the macro needs about 0.035 mm2. The layout of the comparator is
+shown below (doc/plots/sar_comparator_layout.png, made by
+layout/sar_comparator_png.py).
+
+.. image:: plots/sar_comparator_layout.png
+   :width: 100%
 
 5. Supplies
 -----------

@@ -11,7 +11,7 @@ found by reading the plan again. Every finding that held is listed below
 with its failing case, its severity, the fix that was built and the run that
 covers it. A run named here is a bench of ``signoff/oleander_sar.toml``.
 Rows 1 to 13 hold figures of the first cut, from the CI run of 2026-12-25 on
-the schematic, unless the row says otherwise. Rows 14 to 21 hold figures of
+the schematic, unless the row says otherwise. Rows 14 to 22 hold figures of
 the second cut, from ``signoff sim`` runs of single benches on 2026-12-25
 with the comparator extracted and every other block on the schematic,
 unless the row says otherwise.
@@ -170,7 +170,8 @@ The table below holds one row for each finding.
        its window, and comp_offset read by a binary search of 18 cycles
        in place of a 66-cycle staircase. The codes at tt are unchanged.
      - The run-time table of the oleander_sar overview, and the CPU total
-       that the CI script prints on its last line.
+       that the CI script prints on its last line: 855 s and 81.6
+       CPU-minutes in the CI run of 2026-12-25 at d435778.
    * - 17
      - The pd bench printed the supply currents signed, so an AVDD pin
        driven backwards would pass its lone maximum.
@@ -214,6 +215,15 @@ The table below holds one row for each finding.
        large MSB overdrive is not measured yet.
      - Listed on the pending list (comparator_memory), for the model's
        decision-time and offset runs.
+   * - 22
+     - With the kit's n-well diode on the sampler's switched well, the
+       wake bench ran past the 30-minute time-out at tt and ss, so CI
+       failed with no wake figure.
+     - serious
+     - The well is an estimated capacitance. The kit's well and p-well
+       diode models carry a series resistance that ngspice does not scale
+       with area (section 2).
+     - ``wake`` at every corner, about 2.5 CPU-minutes a corner.
 
 2. Departures from the plan
 ---------------------------

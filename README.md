@@ -65,80 +65,88 @@ The macro has the pins below.
 ## 3. Results
 
 The table below gives each row of the sign-off configuration with its
-figure at every corner it runs at. Every figure comes from the schematic.
-Three runs made them, on 2026-12-24 and 2026-12-25:
-
-- full run: `signoff run signoff/oleander_sar.toml -j 8`, eight runs in
-  parallel;
-- conv alone: the decks of conv at tt and ss that the full run wrote and
-  then stopped at its time-out, rerun with ngspice and read by the same
-  `sarmeas.post conv --conversions 8 --steps`;
-- dc8 sim: `signoff sim signoff/oleander_sar.toml dc8 --corner ss` and
-  `--corner ff`.
+figure at every corner it runs at. Every figure comes from the CI run of
+2026-12-25 on a clean clone of main at d435778 (`signoff run
+signoff/oleander_sar.toml`). In every bench that holds the comparator it is
+simulated from its extracted layout (capacitance only), and every other
+block is a schematic. The datasheet gives the figures behind these rows.
 
 The corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C) and ff (1.98 V,
 125 °C). A dash marks a corner that the row does not run at.
 
-| Row                | Limit           | ss          | tt        | ff        | Run | Status |
-|--------------------|-----------------|-------------|-----------|-----------|-----|--------|
-| convert_typ        | ≤ 1 LSB         | –           | 1         | –         | conv alone | met |
-| convert            | ≤ 1 LSB         | 1           | 1         | 1         | conv alone (ss, tt), full run (ff) | met |
-| cycles             | 12 cycles       | 12          | 12        | 12        | as convert | met |
-| dc_codes           | ≤ 1 LSB         | 1           | 1         | 1         | dc8 sim (ss, ff), full run (tt) | met on the schematic, the row needs the extracted comparator |
-| comp_delay         | ≤ 60 ns         | 21.5 (−40 °C), 16.7 (125 °C) | – | – | full run | met on the schematic, the row needs the extracted comparator |
-| comp_offset        | σ ≤ 4 mV        | –           | 2.55      | –         | full run, 40 samples | met |
-| wake               | ≤ 1 LSB         | 0           | 1         | 1         | full run | met |
-| pd_current         | ≤ 1 µA          | –           | –         | 0.0036    | full run | met |
-| power              | ≤ 100 µW        | –           | 11.3, transistors only | – | full run | open, controller power not built |
-| sndr               | ≥ 47 dB         |             |           |           |     | open, model not built |
-| model_agree        | ≤ 1 LSB         |             |           |           |     | open, model not built |
-| dnl (stretch)      | ≤ 0.5 LSB       |             |           |           |     | open, model not built |
-| comp_noise (stretch) | ≤ 1 mV rms    | 0.21        | 0.31      | 0.46      | full run, .noise estimate | met |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | as locked | | | | | open, not built |
+| Row                | Limit           | ss          | tt        | ff        | Status |
+|--------------------|-----------------|-------------|-----------|-----------|--------|
+| convert_typ        | ≤ 1 LSB         | –           | 1         | –         | met |
+| convert            | ≤ 1 LSB         | 1           | 1         | 1         | met |
+| cycles             | 12 cycles       | 12          | 12        | 12        | met |
+| dc_codes           | ≤ 1 LSB         | 1           | 1         | 1         | met |
+| comp_delay         | ≤ 60 ns         | 26.6 (−40 °C), 20.4 (125 °C) | – | – | met |
+| comp_offset        | σ ≤ 4 mV        | –           | 2.47, 40 samples | – | met |
+| wake               | ≤ 1 LSB         | 0           | 1         | 1         | met |
+| pd_current         | ≤ 1 µA          | –           | –         | 0.0039    | met |
+| power              | ≤ 100 µW        | –           | 13.5, transistors only | – | open, controller power not built |
+| sndr, model_agree, dnl (stretch) | as locked |  |         |           | open, model not built |
+| comp_noise (stretch) | ≤ 1 mV rms    | 0.19        | 0.25      | 0.35      | met, .noise estimate |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | as locked | | | | open, not built |
 
-The project adds the rows below. bit_steps reads the signed differential
-top-plate step of every bit in the conv run, and the pd rows read the
-input-pin current and the worst node of the power-down table. The last
-five are stretch rows, which are printed and gate nothing.
+The project adds the rows below. The last seven are stretch rows, which
+are printed and gate nothing. convert_low_supply runs conv at ff with
+both supplies at 1.62 V, a crossing of the ranges.
 
-| Row                | Limit           | ss          | tt        | ff        | Run | Status |
-|--------------------|-----------------|-------------|-----------|-----------|-----|--------|
-| bit_steps          | ≤ 0.25 LSB      | 0.248       | 0.384     | 0.596     | conv alone (ss, tt), full run (ff) | missed at tt and ff |
-| pd_input_current   | ≤ 0.1 µA        | 2.7e-6      | 7.1e-6    | 0.0011    | full run | met |
-| pd_rails           | ≤ 50 mV         | 0.10        | 0.18      | 0.21      | full run | met |
-| sampler_tau        | ≤ 15 ns         | 12.9        | 4.8       | 3.4       | full run | met |
-| top_parasitic      | ≤ 1 unit        | 1.55        | 1.85      | 2.17      | full run | missed |
-| dac_settle         | ≤ 0.125 LSB     | 0.026       | 0.010     | 0.045     | full run | met |
-| pd_dvdd_current    | ≤ 1 µA          | 0.26        | 0.31      | 26.4      | full run | missed at ff |
-| comp_delay_typ     | ≤ 40 ns         | 21.5        | 14.9      | 10.7      | full run | met |
+| Row                | Limit           | ss          | tt        | ff        | Status |
+|--------------------|-----------------|-------------|-----------|-----------|--------|
+| bit_steps          | ≤ 0.25 LSB      | 0.115       | 0.201     | 0.304     | missed at ff |
+| convert_low_supply | ≤ 1 LSB         | –           | –         | 2         | missed |
+| bank_steps         | ≤ 0.25 LSB      | 0.030       | 0.049     | 0.049     | met |
+| pd_input_current   | ≤ 0.1 µA        | 3.3e-6      | 8.0e-6    | 0.0011    | met |
+| pd_rails           | ≤ 50 mV         | 0.10        | 0.18      | 0.20      | met |
+| sample_dist        | ≤ 1.0 mV rms    | 0.78        | 0.19      | 0.08      | met |
+| sampler_tau        | ≤ 15 ns         | 7.5         | 3.7       | 2.9       | met |
+| top_parasitic      | ≤ 1 unit        | 1.12        | 1.30      | 1.69      | missed |
+| dac_settle         | ≤ 0.125 LSB     | 0.032       | 0.033     | 0.049     | met |
+| pd_dvdd_current    | ≤ 1 µA          | 0.26        | 0.32      | 27.6      | missed at ff |
+| comp_delay_typ     | ≤ 40 ns         | 26.6        | 18.2      | 13.0      | met |
 
-Rows that are not met, and the parts not built yet, are listed in
-`signoff/pending`, which CI prints.
+The drawn comparator has its own configuration, signoff/sar_comparator.toml,
+which ends in SIGNOFF PASS in the same CI run: zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and
+its decision time at 1 mV within 60 ns at every corner. Rows that are not
+met, and the parts not built yet, are listed in `signoff/pending`, which
+CI prints.
 
 ## 4. Run time
 
-Each ngspice run is single-threaded. The table below gives the wall time
-of each run in the full run, where eight runs shared eight cores, and the
-CPU time of the runs that were timed on their own. The full run's wall
-time bounds a run's CPU time from above.
+Each ngspice run is single-threaded. The table below gives, for each bench,
+its CPU time alone at tt, measured with `signoff sim
+signoff/oleander_sar.toml BENCH --corner tt -j 1` on 2026-12-25 with two to
+five other ngspice runs on the machine, and the wall time of all its runs
+in the CI run above, where eight runs shared eight cores.
 
-| Bench          | Wall time a run in the full run | CPU time timed on its own |
-|----------------|---------------------------------|---------------------------|
-| conv           | 29 min (ff), over 30 min (tt, ss), stopped | 16.9 min (tt), 17.9 min (ss), two runs on the machine |
-| dc8            | 29 min (tt), over 30 min (ss, ff), stopped | 23.4 min (ss), 22.9 min (ff), four runs on the machine |
-| wake           | 17 to 19 min                    | |
-| power          | 16 min                          | |
-| pd             | 5 to 7 min                      | |
-| driver_settle  | 6 to 7 min                      | |
-| sampler_tau    | 1 to 2 min                      | |
-| comp_offset    | 15 min for 40 samples, 16 to 40 s a sample | |
-| comp_delay, comp_noise, cdac_cp | under 1 min | |
+| Bench          | CPU-minutes alone at tt | All its runs in CI, minutes |
+|----------------|-------------------------|-----------------------------|
+| dc8            | 5.2                     | 17.4 (3 runs)               |
+| conv           | 3.1                     | 12.2 (4 runs, one at the low-supply crossing) |
+| wake           | 2.5                     | 10.4 (3 runs)               |
+| sample_dist    | 7                       | 20.8 (3 runs)               |
+| driver_settle  | not timed alone         | 6.5 (3 runs)                |
+| comp_offset    | 3.2 for 40 samples      | 5.0 (40 runs)               |
+| pd             | 1.5                     | 4.3 (3 runs)                |
+| power          | 3.3                     | 2.9 (1 run)                 |
+| sampler_tau, bank_steps, comp_delay, comp_noise, cdac_cp | under 1 each | 4.3 (17 runs) |
 
-The full run took 46 minutes of wall time on eight cores, with four runs
-stopped at the tool's 30-minute time-out. conv and dc8 now have a
-90-minute time-out. The CI run of 2026-12-25 on a clean clone of main
-took 2810 s (47 minutes) of wall time on eight cores, against an aim of
-30 minutes. The CI script prints its own wall time on its last line.
+That CI run took 855 s of wall time and 81.6 CPU-minutes in all, the
+comparator's own configuration and the planted faults included, against an
+aim of 30 minutes and a budget of 100 CPU-minutes. Two cores would finish
+it in about 45 minutes. The parts still to be built are budgeted below, so
+that one CI run stays within 150 CPU-minutes.
+
+| Part to be built | Budget, CPU-minutes |
+|------------------|---------------------|
+| model bench: block runs, model runs and dc8 on transistors, three corners | 30 |
+| ctrl_bench and ctrl_reset | 2 |
+| flow, slow and fast corners | 10 |
+| power with the controller's OpenSTA power | 1 |
+| planted model and logic faults | 10 |
 
 ## 5. Tools and commands
 

@@ -24,3 +24,13 @@ The full version, built without the p-well diode, gave 0.77 mV of
 held-sample distortion at ss against 0.79 mV for the pfet-only version at
 the same stage of sizing (scratch runs of sample_dist with a 5 ns step,
 schematic), so little is lost.
+
+The n-well diode that stayed did not hold either. In the CI run of
+2026-12-25 the wake bench at tt and ss ran past the tool's 30-minute
+time-out, while conv, dc8 and pd finished in minutes. A 0.6 us cut of the
+tt wake deck had not finished after 45 s with the diode and took 5.6 s
+without it, with the input at 1.37 V on the N side at power-up. The well
+is now an estimated 10 fF to AVSS, and wake takes about 2.5 CPU-minutes a
+corner again (`signoff sim signoff/oleander_sar.toml wake --corner
+tt,ss,ff -j 3`: codes 19, 128, 236 at tt, 20, 128, 235 at ss and 19, 128,
+236 at ff).
