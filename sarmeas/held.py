@@ -3,12 +3,11 @@
 # ==========================================================================
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from .table import TableError, read_table
+from .table import TableError, corner_value, read_table, run_file
 from .waves import crossings, level_at
 
 
@@ -62,18 +61,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        table_path = options.table
-        if table_path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if folder is None:
-                raise HeldError("no --table and no SIGNOFF_DIR in the environment")
-            table_path = os.path.join(folder, "sample_dist.txt")
-        dvdd = options.dvdd
-        if dvdd is None:
-            text = os.environ.get("SIGNOFF_DVDD")
-            if text is None:
-                raise HeldError("no --dvdd and no SIGNOFF_DVDD in the environment")
-            dvdd = float(text)
+        table_path = run_file(options.table, "sample_dist.txt")
+        dvdd = corner_value(options.dvdd, "dvdd")
         table = read_table(table_path, required=["trk", "topp", "topn"])
         distortion_figures(table, 0.5 * dvdd, options.delay, options.frequency, options.samples)
     except (HeldError, TableError) as error:

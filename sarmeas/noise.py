@@ -4,12 +4,11 @@
 
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
-from .table import TableError
+from .table import TableError, run_file
 
 # Per-element totals only: ngspice also writes each one's thermal and
 # flicker parts, which would count twice.
@@ -116,11 +115,8 @@ def main(argv=None):
     parser.add_argument("--window", help="default: comp_noise_window.txt in $SIGNOFF_DIR")
     options = parser.parse_args(argv)
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if (options.raw is None or options.window is None) and folder is None:
-            raise TableError("no --raw or --window and no SIGNOFF_DIR in the environment")
-        raw = options.raw or os.path.join(folder, "comp_noise_parts.raw")
-        window = options.window or os.path.join(folder, "comp_noise_window.txt")
+        raw = run_file(options.raw, "comp_noise_parts.raw")
+        window = run_file(options.window, "comp_noise_window.txt")
         share, count = resistor_share(read_raw(raw), read_window(window))
     except TableError as error:
         print(f"sarmeas: {error}", file=sys.stderr)

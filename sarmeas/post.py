@@ -3,26 +3,16 @@
 # ==========================================================================
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from .codes import CaptureError, code_errors, conversion_cycles, odd_count, read_codes, worst_magnitude
 from .steps import bit_steps, worst_step_error
-from .table import TableError, read_table
+from .table import TableError, corner_value, read_table, run_file
 from .waves import crossings
 
 DIGITAL = ["clk", "start", "trk", "eoc"] + [f"d{bit}" for bit in range(8)]
-
-
-def corner_value(option, name):
-    if option is not None:
-        return option
-    text = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if text is None:
-        raise CaptureError(f"no --{name} and no SIGNOFF_{name.upper()} in the environment")
-    return float(text)
 
 
 def codes_and_errors(table, threshold, full_scale, expected):
@@ -118,12 +108,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        table_path = options.table
-        if table_path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if folder is None:
-                raise CaptureError("no --table and no SIGNOFF_DIR in the environment")
-            table_path = os.path.join(folder, f"{options.bench}.txt")
+        table_path = run_file(options.table, f"{options.bench}.txt")
         if options.bench == "pd":
             rail_figures(read_table(table_path, required=RAILS), options.last)
             return 0

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import math
+import os
 
 import numpy as np
 
@@ -62,3 +63,23 @@ def read_table(path, required=()):
     if missing:
         raise TableError(f"{path}: missing columns {', '.join(missing)}")
     return table
+
+
+def run_file(option, name):
+    """The path given, or NAME in the run folder that signoff sets."""
+    if option is not None:
+        return option
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder is None:
+        raise TableError(f"no path for {name} and no SIGNOFF_DIR in the environment")
+    return os.path.join(folder, name)
+
+
+def corner_value(option, name):
+    """The value given, or the corner's parameter that signoff sets."""
+    if option is not None:
+        return option
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        raise TableError(f"no --{name} and no SIGNOFF_{name.upper()} in the environment")
+    return float(text)

@@ -99,3 +99,12 @@ def write(table, path, columns=None):
 
 def centre(code):
     return (code + 0.5) * LSB - FULL_SCALE
+
+
+def figures(text):
+    """The 'name = number' lines that a measurement printed."""
+    found = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found

@@ -58,11 +58,7 @@ def run_held(tmp_path, table, capsys, *arguments):
     path = tmp_path / "sample_dist.txt"
     synthetic.write(table, path)
     status = held.main(["--table", str(path), "--dvdd", str(VDD), *arguments])
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures
+    return status, synthetic.figures(capsys.readouterr().out)
 
 
 # known answers

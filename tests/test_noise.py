@@ -9,6 +9,7 @@ import pytest
 
 from sarmeas import noise
 from sarmeas.table import TableError
+from tests import synthetic
 
 FREQUENCY = np.logspace(3, 10, 141)
 WINDOW = 15e-9
@@ -120,8 +121,8 @@ def test_main_prints_the_share_and_fails_without_a_window(tmp_path, capsys):
     window = tmp_path / "window.txt"
     window.write_text(f"window_s = {WINDOW}\n")
     assert noise.main(["--raw", str(raw), "--window", str(window)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["noise_resistor_mv"]) == pytest.approx(1e3 * expected(4e-9), rel=0.03)
+    printed = synthetic.figures(capsys.readouterr().out)
+    assert printed["noise_resistor_mv"] == pytest.approx(1e3 * expected(4e-9), rel=0.03)
     window.write_text("window_s = \n")
     assert noise.main(["--raw", str(raw), "--window", str(window)]) == 1
     assert noise.main(["--raw", str(raw), "--window", str(tmp_path / "none.txt")]) == 1

@@ -19,11 +19,7 @@ def run_post(tmp_path, table, capsys, *arguments):
     path = tmp_path / "conv.txt"
     synthetic.write(table, path)
     status = post.main(["conv", "--table", str(path), "--dvdd", "1.8", "--vrefp", "1.4", "--vrefn", "0.4", *arguments])
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures
+    return status, synthetic.figures(capsys.readouterr().out)
 
 
 # ideal transfer
@@ -287,11 +283,7 @@ def run_wake(tmp_path, table, capsys):
     path = tmp_path / "wake.txt"
     synthetic.write(table, path)
     status = post.main(["wake", "--table", str(path), "--conversions", "3", "--dvdd", "1.8", "--vrefp", "1.4", "--vrefn", "0.4"])
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures
+    return status, synthetic.figures(capsys.readouterr().out)
 
 
 def test_wake_after_reset_release(tmp_path, capsys):
