@@ -87,7 +87,7 @@ PD falls converts within 1 LSB at every corner (``wake``, CI run of 2026-12-25).
 
 The table below holds the main figures at the three corners of the
 sign-off configuration: tt (1.8 V, 27 °C), ss (1.62 V, −40 °C) and ff (1.98 V,
-125 °C). Every figure comes from the CI run of 2026-12-25 at d435778
+125 °C). Every figure comes from the CI run of 2026-12-25 at 21661be
 (``signoff run signoff/oleander_sar.toml`` on a clean clone). The rows
 marked extracted simulate the comparator's extracted layout, and so do the
 whole-circuit rows (conv, dc8, wake, pd, power), while the samplers,

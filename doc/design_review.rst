@@ -170,8 +170,8 @@ The table below holds one row for each finding.
        its window, and comp_offset read by a binary search of 18 cycles
        in place of a 66-cycle staircase. The codes at tt are unchanged.
      - The run-time table of the oleander_sar overview, and the CPU total
-       that the CI script prints on its last line: 855 s and 81.6
-       CPU-minutes in the CI run of 2026-12-25 at d435778.
+       that the CI script prints on its last line: 891 s and 85.3
+       CPU-minutes in the CI run of 2026-12-25 at 21661be.
    * - 17
      - The pd bench printed the supply currents signed, so an AVDD pin
        driven backwards would pass its lone maximum.

@@ -66,7 +66,7 @@ The macro has the pins below.
 
 The table below gives each row of the sign-off configuration with its
 figure at every corner it runs at. Every figure comes from the CI run of
-2026-12-25 on a clean clone of main at d435778 (`signoff run
+2026-12-25 on a clean clone of main at 21661be (`signoff run
 signoff/oleander_sar.toml`). In every bench that holds the comparator it is
 simulated from its extracted layout (capacitance only), and every other
 block is a schematic. The datasheet gives the figures behind these rows.
@@ -124,17 +124,17 @@ in the CI run above, where eight runs shared eight cores.
 
 | Bench          | CPU-minutes alone at tt | All its runs in CI, minutes |
 |----------------|-------------------------|-----------------------------|
-| dc8            | 5.2                     | 17.4 (3 runs)               |
-| conv           | 3.1                     | 12.2 (4 runs, one at the low-supply crossing) |
-| wake           | 2.5                     | 10.4 (3 runs)               |
-| sample_dist    | 7                       | 20.8 (3 runs)               |
-| driver_settle  | not timed alone         | 6.5 (3 runs)                |
-| comp_offset    | 3.2 for 40 samples      | 5.0 (40 runs)               |
+| dc8            | 5.2                     | 16.5 (3 runs)               |
+| conv           | 3.1                     | 10.9 (4 runs, one at the low-supply crossing) |
+| wake           | 2.5                     | 10.7 (3 runs)               |
+| sample_dist    | 7                       | 23.5 (3 runs)               |
+| driver_settle  | not timed alone         | 6.4 (3 runs)                |
+| comp_offset    | 3.2 for 40 samples      | 4.0 (40 runs)               |
 | pd             | 1.5                     | 4.3 (3 runs)                |
-| power          | 3.3                     | 2.9 (1 run)                 |
-| sampler_tau, bank_steps, comp_delay, comp_noise, cdac_cp | under 1 each | 4.3 (17 runs) |
+| power          | 3.3                     | 3.1 (1 run)                 |
+| sampler_tau, bank_steps, comp_delay, comp_noise, cdac_cp | under 1 each | 4.1 (17 runs) |
 
-That CI run took 855 s of wall time and 81.6 CPU-minutes in all, the
+That CI run took 891 s of wall time and 85.3 CPU-minutes in all, the
 comparator's own configuration and the planted faults included, against an
 aim of 30 minutes and a budget of 100 CPU-minutes. Two cores would finish
 it in about 45 minutes. The parts still to be built are budgeted below, so
