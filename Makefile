@@ -114,7 +114,7 @@ $(FLOW_RESULT): $(FLOW_INPUTS)
 test:
 	python3 -m pytest -q tests
 
-convert: cosim stimulus
+convert: cosim stimulus layout
 	signoff sim signoff/oleander_sar.toml dc8 --corner tt
 
 # The datasheet's curves need a whole sign-off run in RUN and matplotlib.

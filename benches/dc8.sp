@@ -1,4 +1,4 @@
-* dc8 testbench: eight DC code centres across full scale, whole circuit
+* dc8 testbench: eight DC inputs across full scale, off their code centres, whole circuit
 * ==========================================================================
 
 .include ../analog/sar_macro.spice
@@ -11,9 +11,9 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk start eoc d7 d6 d5 d4 d3 d2 d1 d0 vinp_src vinn_src xdut.trk
+save clk start eoc d7 d6 d5 d4 d3 d2 d1 d0 vinp_src vinn_src xdut.trk xdut.ckc xdut.xana.topp xdut.xana.topn xdut.en6 xdut.en5 xdut.en4 xdut.en3 xdut.en2 xdut.en1 xdut.en0 xdut.dir6 xdut.dir5 xdut.dir4 xdut.dir3 xdut.dir2 xdut.dir1 xdut.dir0
 tran 1n $&tstop 0 20n
 linearize
-wrdata dc8.txt clk start xdut.trk eoc d7 d6 d5 d4 d3 d2 d1 d0 vinp_src vinn_src
+wrdata dc8.txt clk start xdut.trk eoc xdut.ckc d7 d6 d5 d4 d3 d2 d1 d0 vinp_src vinn_src xdut.xana.topp xdut.xana.topn xdut.en6 xdut.en5 xdut.en4 xdut.en3 xdut.en2 xdut.en1 xdut.en0 xdut.dir6 xdut.dir5 xdut.dir4 xdut.dir3 xdut.dir2 xdut.dir1 xdut.dir0
 .endc
 .end

@@ -31,10 +31,14 @@ from sarmeas.spectrum import dnl_from_ramp, sndr_db, worst_dnl  # noqa: E402
 from sarmeas.table import TableError, read_table  # noqa: E402
 
 BENCHES = ROOT / "benches"
+sys.path.insert(0, str(BENCHES))
+
+from sar_stimulus import DC8_INPUTS, differential  # noqa: E402
+
 LEAVES = {"sar_sampler", "sar_cdac", "sar_driver", "sar_park", "sar_comparator"}
 MODEL_SOURCES = ["model/sar_model_tb.sv", "model/sar_model.sv", "rtl/sar_ctrl.sv", "rtl/sar_clock_gate.sv"]
 
-DC_CODES = (8, 40, 72, 104, 151, 183, 215, 247)
+DC_CODES = tuple(code for code, _ in DC8_INPUTS)
 SINE_SAMPLES = 1024
 SINE_CYCLES = 511
 SINE_DBFS = -0.5
@@ -374,7 +378,7 @@ def model_runs(run, figures):
     parameters = build_model(run, figures)
     full_scale = run["vrefp"] - run["vrefn"]
 
-    levels = [(code + 0.5) * full_scale / 128 - full_scale for code in DC_CODES]
+    levels = [differential(point, full_scale) for point in DC8_INPUTS]
     (folder / "dc8.levels").write_text("".join(f"{level:.9f}\n" for level in levels))
     dc = simulate_model(run, "dc8", parameters, ["+input=dc", "+levels=dc8.levels"], len(DC_CODES))
 

@@ -4,6 +4,7 @@
 # ==========================================================================
 """Writes benches/stim_BENCH.spice. Run from the project root."""
 
+from collections import namedtuple
 from pathlib import Path
 
 PERIOD = 1e9 / 6e6
@@ -12,6 +13,18 @@ RESET_NS = 30.0
 START_NS = 450.0
 EDGE = 1.0
 SLEW = 10.0
+
+# Inputs sit 0.1 LSB inside a code edge, never at a code centre, where an
+# analog error of up to 1.5 LSB would still read within 1 LSB.
+LOW = 0.1
+HIGH = 0.9
+
+# An input held while the macro tracks moves from `before` to `after` at
+# the start of cycle 1 of its own conversion.
+Tracked = namedtuple("Tracked", "before after")
+
+# Alternate edges, so both signs of error fail near both ends.
+DC8_INPUTS = ((8, LOW), (40, HIGH), (72, LOW), (104, HIGH), (151, LOW), (183, HIGH), (215, LOW), (247, HIGH))
 
 
 def edge(index):
@@ -25,37 +38,39 @@ def next_edge(after):
     return edge(index)
 
 
-def level(code, sign):
-    """Pin voltage of a code centre, as an ngspice expression."""
-    return f"{{vcm{sign}0.5*(({code}+0.5)*(vrefp-vrefn)/128-(vrefp-vrefn))}}"
+def level(point, sign):
+    """Pin voltage of (code, fraction of an LSB into it), as an ngspice expression."""
+    code, fraction = point
+    return f"{{vcm{sign}0.5*(({code}+{fraction})*(vrefp-vrefn)/128-(vrefp-vrefn))}}"
+
+
+def differential(point, full_scale):
+    """Differential input of (code, fraction) in volts, full_scale = VREFP - VREFN."""
+    code, fraction = point
+    return (code + fraction) * full_scale / 128 - full_scale
 
 
 def pwl(points):
     return "PWL(" + " ".join(f"{time:.3f}n {value}" for time, value in points) + ")"
 
 
-def input_sources(codes, openings):
-    """Each input is set just after the previous conversion samples.
+def input_sources(inputs, openings):
+    """Each input is set just after the previous conversion samples."""
+    def first(entry):
+        return entry.before if isinstance(entry, Tracked) else entry
 
-    A pair (before, code) holds the code `before` until the start of cycle 1
-    of its own conversion and then steps to `code`, so the input moves while
-    the macro tracks.
-    """
-    def steps(code):
-        return code if isinstance(code, tuple) else (code,)
+    positive = [(0.0, level(first(inputs[0]), "+"))]
+    negative = [(0.0, level(first(inputs[0]), "-"))]
 
-    positive = [(0.0, level(steps(codes[0])[0], "+"))]
-    negative = [(0.0, level(steps(codes[0])[0], "-"))]
+    def move(time, point):
+        positive.extend([(time, positive[-1][1]), (time + SLEW, level(point, "+"))])
+        negative.extend([(time, negative[-1][1]), (time + SLEW, level(point, "-"))])
 
-    def move(time, code):
-        positive.extend([(time, positive[-1][1]), (time + SLEW, level(code, "+"))])
-        negative.extend([(time, negative[-1][1]), (time + SLEW, level(code, "-"))])
-
-    for number, code in enumerate(codes):
+    for number, entry in enumerate(inputs):
         if number > 0:
-            move(openings[number - 1] + 3 * PERIOD, steps(code)[0])
-        if len(steps(code)) > 1:
-            move(openings[number] + PERIOD, steps(code)[1])
+            move(openings[number - 1] + 3 * PERIOD, first(entry))
+        if isinstance(entry, Tracked):
+            move(openings[number] + PERIOD, entry.after)
     return [f"VINP vinp_src 0 {pwl(positive)}", f"VINN vinn_src 0 {pwl(negative)}"]
 
 
@@ -69,26 +84,26 @@ def digital(high_at_zero, toggles):
     return pwl(points)
 
 
-def back_to_back(codes):
+def back_to_back(inputs):
     opening = next_edge(START_NS)
-    openings = [opening + 12 * PERIOD * number for number in range(len(codes))]
+    openings = [opening + 12 * PERIOD * number for number in range(len(inputs))]
     stop = openings[-1] + 12 * PERIOD + PERIOD
-    lines = input_sources(codes, openings)
+    lines = input_sources(inputs, openings)
     lines += [f"VSTART start_src 0 {digital(False, [START_NS])}", f"VPD pd_src 0 {digital(True, [RESET_NS])}"]
     return lines, stop
 
 
-def wake(before, codes):
+def wake(before, inputs):
     opening = next_edge(START_NS)
     pd_rise = opening + 6.3 * PERIOD
     pd_fall = pd_rise + 3000.0
     start_again = pd_fall + 4000.0
     first = next_edge(start_again)
-    openings = [first + 12 * PERIOD * number for number in range(len(codes))]
+    openings = [first + 12 * PERIOD * number for number in range(len(inputs))]
     stop = openings[-1] + 12 * PERIOD + PERIOD
 
     # The first wake input is applied when PD falls.
-    lines = input_sources([before] + codes, [pd_fall - 3 * PERIOD] + openings)
+    lines = input_sources([before] + inputs, [pd_fall - 3 * PERIOD] + openings)
     lines += [
         f"VSTART start_src 0 {digital(False, [START_NS, pd_rise, start_again])}",
         f"VPD pd_src 0 {digital(True, [RESET_NS, pd_rise, pd_fall])}",
@@ -96,10 +111,10 @@ def wake(before, codes):
     return lines, stop, pd_rise, pd_fall
 
 
-def power_down(code, hold):
+def power_down(point, hold):
     opening = next_edge(START_NS)
     pd_rise = opening + 6.3 * PERIOD
-    lines = input_sources([code], [opening])
+    lines = input_sources([point], [opening])
     lines += [f"VSTART start_src 0 {digital(False, [START_NS, pd_rise])}", f"VPD pd_src 0 {digital(True, [RESET_NS, pd_rise])}"]
     return lines, pd_rise + hold, pd_rise
 
@@ -118,27 +133,29 @@ def main():
     # Full-scale steps down, up and down again, near both ends of the range.
     # The last two inputs step while the macro tracks, from near one end to
     # 2.5 LSB from mid-scale on the same side, first falling, then rising.
-    conv_codes = [251, 4, 247, 8, (251, 130), (4, 125)]
-    lines, stop = back_to_back(conv_codes)
+    # Each sits at the edge of its code that a gain above one or a lagging
+    # track crosses first.
+    conv_inputs = [(251, HIGH), (4, LOW), (247, HIGH), (8, LOW),
+                   Tracked((251, HIGH), (130, HIGH)), Tracked((4, LOW), (125, LOW))]
+    lines, stop = back_to_back(conv_inputs)
     write("conv", lines, {"tstop": stop * 1e-9})
 
-    dc_codes = [8, 40, 72, 104, 151, 183, 215, 247]
-    lines, stop = back_to_back(dc_codes)
+    lines, stop = back_to_back(list(DC8_INPUTS))
     write("dc8", lines, {"tstop": stop * 1e-9})
 
     # Power is averaged over conversions 2 to 4. The fifth input is tracked
     # inside that window, and the run stops one cycle after it.
-    power_codes = [200, 60, 140, 100, 180]
-    lines, stop = back_to_back(power_codes)
+    power_inputs = [(200, 0.5), (60, 0.5), (140, 0.5), (100, 0.5), (180, 0.5)]
+    lines, stop = back_to_back(power_inputs)
     opening = next_edge(START_NS)
     window_end = opening + 48 * PERIOD
     write("power", lines, {"tstop": (window_end + PERIOD) * 1e-9, "tfrom": (opening + 12 * PERIOD) * 1e-9,
                            "tto": window_end * 1e-9})
 
-    lines, stop, pd_rise, pd_fall = wake(8, [20, 128, 235])
+    lines, stop, pd_rise, pd_fall = wake((8, LOW), [(20, LOW), (128, HIGH), (235, HIGH)])
     write("wake", lines, {"tstop": stop * 1e-9, "tpdrise": pd_rise * 1e-9, "tpdfall": pd_fall * 1e-9})
 
-    lines, stop, pd_rise = power_down(247, 6000.0)
+    lines, stop, pd_rise = power_down((247, 0.5), 6000.0)
     write("pd", lines, {"tstop": stop * 1e-9, "tpdrise": pd_rise * 1e-9})
 
 

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from .codes import CaptureError, code_errors, conversion_cycles, odd_count, read_codes, worst_magnitude
-from .steps import bit_steps, worst_step_error
+from .steps import bit_steps, gain_error, residues, worst_step_error
 from .table import TableError, corner_value, read_table, run_file
 from .waves import crossings
 
@@ -26,7 +26,7 @@ def codes_and_errors(table, threshold, full_scale, expected):
     return records, errors
 
 
-def conversion_figures(table, threshold, full_scale, expected, steps):
+def conversion_figures(table, threshold, full_scale, expected, steps, residue):
     records, errors = codes_and_errors(table, threshold, full_scale, expected)
     print(f"max_err_lsb = {abs(worst_magnitude(errors))}")
     print(f"cycles = {odd_count(conversion_cycles(table, records, threshold))}")
@@ -34,6 +34,18 @@ def conversion_figures(table, threshold, full_scale, expected, steps):
         error, where = worst_step_error(bit_steps(table, threshold, full_scale))
         print(f"step_err_lsb = {error:.4f}")
         print(f"step_worst_bit = {where['bit']}")
+    if residue:
+        analog = residues(table, threshold, full_scale)
+        if len(analog) != len(records):
+            raise CaptureError(f"{len(analog)} residues for {len(records)} conversions")
+        for number, result in enumerate(analog, start=1):
+            print(f"analog_err{number} = {result['error']:.4f}")
+        worst = max(abs(result["error"]) for result in analog)
+        gain, offset = gain_error(analog)
+        print(f"analog_err_lsb = {worst:.4f}")
+        print(f"gain_err_lsb = {abs(gain):.4f}")
+        print(f"gain_signed_lsb = {gain:.4f}")
+        print(f"analog_offset_lsb = {offset:.4f}")
 
 
 def wake_figures(table, threshold, full_scale, expected):
@@ -102,6 +114,7 @@ def main(argv=None):
     parser.add_argument("--conversions", type=int, default=0)
     parser.add_argument("--last", type=float, default=1e-6, help="pd: stretch judged at the end, s")
     parser.add_argument("--steps", action="store_true", help="also judge every bit's top-plate step")
+    parser.add_argument("--residues", action="store_true", help="also judge the analog error and gain from the last residues")
     parser.add_argument("--dvdd", type=float, help="digital supply, default: SIGNOFF_DVDD")
     parser.add_argument("--vrefp", type=float)
     parser.add_argument("--vrefn", type=float)
@@ -116,7 +129,7 @@ def main(argv=None):
         full_scale = corner_value(options.vrefp, "vrefp") - corner_value(options.vrefn, "vrefn")
 
         columns = DIGITAL + ["vinp_src", "vinn_src"]
-        if options.steps:
+        if options.steps or options.residues:
             columns += ["ckc", "topp", "topn"] + [f"en{bit}" for bit in range(7)] + [f"dir{bit}" for bit in range(7)]
         if options.bench == "wake":
             columns += ["pd", "topp", "topn"]
@@ -125,7 +138,7 @@ def main(argv=None):
         if options.bench == "wake":
             wake_figures(table, threshold, full_scale, options.conversions)
         else:
-            conversion_figures(table, threshold, full_scale, options.conversions, options.steps)
+            conversion_figures(table, threshold, full_scale, options.conversions, options.steps, options.residues)
     except (CaptureError, TableError) as error:
         print(f"sarmeas: {error}", file=sys.stderr)
         return 1

@@ -23,8 +23,11 @@ def sar_code(differential):
     return int("".join(map(str, bits)), 2), bits
 
 
-def capture(inputs, code_of=None, flip_dir0=False, eoc_shift=0, points_per_cycle=40):
-    """A table as the whole-circuit bench writes it, for the given inputs."""
+def capture(inputs, code_of=None, flip_dir0=False, eoc_shift=0, points_per_cycle=40, held_gain=1.0, held_offset=0.0):
+    """A table as the whole-circuit bench writes it, for the given inputs.
+
+    The top plates hold held_gain times the input plus held_offset.
+    """
     conversions = len(inputs)
     cycles = 12 * conversions + 4
     time = np.arange(cycles * points_per_cycle + 1) * PERIOD / points_per_cycle
@@ -81,7 +84,7 @@ def capture(inputs, code_of=None, flip_dir0=False, eoc_shift=0, points_per_cycle
     last = 0.0
     for index in range(len(time)):
         if table["trk"][index] > 0:
-            last = differential[index]
+            last = held_gain * differential[index] + held_offset
         top[index] = last + (0.0 if table["trk"][index] > 0 else dac[index])
     table["topp"] = VCM + top / 2
     table["topn"] = VCM - top / 2

@@ -8,7 +8,7 @@ import pytest
 from sarmeas import post
 from sarmeas.codes import CaptureError, conversion_cycles, ideal_code, odd_count, read_codes, worst_magnitude
 from sarmeas.spectrum import dnl_from_ramp, sndr_db, worst_dnl
-from sarmeas.steps import bit_steps, worst_step_error
+from sarmeas.steps import bit_steps, gain_error, residues, worst_step_error
 from sarmeas.table import TableError, read_table
 from tests import synthetic
 
@@ -86,6 +86,58 @@ def test_steps_see_a_halved_bank():
     error, where = worst_step_error(halved)
     assert error == pytest.approx(32, abs=0.01)
     assert where["bit"] == 6
+
+
+# residues and gain
+def test_ideal_residues(tmp_path, capsys):
+    status, figures = run_post(tmp_path, synthetic.capture(INPUTS), capsys, "--conversions", "6", "--residues")
+    assert status == 0
+    assert figures["analog_err_lsb"] < 0.01
+    assert figures["gain_err_lsb"] < 0.01
+
+
+@pytest.mark.parametrize("gain", [1.004, 0.996])
+def test_residues_see_a_held_gain(tmp_path, capsys, gain):
+    table = synthetic.capture(INPUTS, held_gain=gain)
+    status, figures = run_post(tmp_path, table, capsys, "--conversions", "6", "--residues")
+    assert status == 0
+
+    # 0.4 % of 128 LSB at full scale; code 8 sits 119.5 LSB below mid-scale.
+    assert figures["gain_signed_lsb"] == pytest.approx((gain - 1) * 128, abs=0.01)
+    assert figures["gain_err_lsb"] == pytest.approx(0.512, abs=0.01)
+    assert figures["analog_err1"] == pytest.approx((gain - 1) * -119.5, abs=0.01)
+    assert figures["analog_err_lsb"] == pytest.approx(abs(gain - 1) * 119.5, abs=0.01)
+    assert abs(figures["analog_offset_lsb"]) < 0.01
+
+
+def test_residues_see_an_offset():
+    table = synthetic.capture(INPUTS, held_offset=0.3 * synthetic.LSB)
+    results = residues(table, 0.9, 1.0)
+    assert len(results) == 6
+    assert all(result["error"] == pytest.approx(0.3, abs=0.01) for result in results)
+    gain, offset = gain_error(results)
+    assert offset == pytest.approx(0.3, abs=0.01)
+    assert abs(gain) < 0.01
+
+
+def test_residues_see_an_inverted_lsb_drive():
+    results = residues(synthetic.capture(INPUTS, flip_dir0=True), 0.9, 1.0)
+    assert max(abs(result["error"]) for result in results) == pytest.approx(2.0, abs=0.01)
+
+
+def test_gain_fit_needs_spread_inputs():
+    near = [synthetic.centre(code) for code in (120, 125, 130)]
+    with pytest.raises(CaptureError):
+        gain_error(residues(synthetic.capture(near), 0.9, 1.0))
+
+
+def test_residues_need_the_plates(tmp_path, capsys):
+    path = tmp_path / "conv.txt"
+    table = synthetic.capture(INPUTS)
+    synthetic.write(table, path, [name for name in ["time"] + list(table) if name not in ("time", "topp")])
+    status = post.main(["dc8", "--table", str(path), "--dvdd", "1.8", "--vrefp", "1.4", "--vrefn", "0.4",
+                        "--conversions", "6", "--residues"])
+    assert status == 1
 
 
 # worst picks in both orders
