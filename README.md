@@ -19,6 +19,20 @@ by a klayout.db script and simulated from its extracted layout in every
 bench that holds it. The other blocks are schematics with estimated wire
 loads.
 
+On a fresh clone with the tools of section 5 installed, these two
+commands convert and test:
+
+```
+make convert
+make test
+```
+
+`make convert` builds the controller for d_cosim, the testbench stimulus
+and the comparator layout, then converts the eight dc8 inputs on the whole
+circuit at tt and prints their codes, analog errors and gain error.
+`make test` runs the pytest tests of the measurement package and of the
+model.
+
 ## 1. Block diagram
 
 The analog path is symmetric, and only the P half is drawn.
