@@ -33,7 +33,13 @@ RINN    vinn_src   VINN   100
 RCLK    clk_src    CLK    50
 RSTART  start_src  START  50
 RPD     pd_src     PD     50
-VCLK    clk_src    0  PULSE(0 {dvdd} 50n 1n 1n 82.33n 166.67n)
+
+* clock, 6 MHz
+* A bench at another clock sets both values again after including this
+* file. The last .param of a name is the one that holds.
+.param clock_period = 166.67n
+.param clock_high   = 82.33n
+VCLK    clk_src    0  PULSE(0 {dvdd} 50n 1n 1n {clock_high} {clock_period})
 
 * macro
 XDUT AVDD AVSS DVDD DVSS VINP VINN VREFP VREFN VCM CLK START PD
