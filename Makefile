@@ -52,10 +52,15 @@ $(COSIM)/sar_ctrl_cosim.so: $(CTRL_RTL) $(SHIM)
 
 STIMULUS := $(foreach bench,conv dc8 wake pd power,benches/stim_$(bench).spice)
 
-stimulus: $(STIMULUS)
+SLOW_STIMULUS := benches/slow_clock_stim.spice
+
+stimulus: $(STIMULUS) $(SLOW_STIMULUS)
 
 $(STIMULUS) &: benches/sar_stimulus.py
 	python3 benches/sar_stimulus.py
+
+$(SLOW_STIMULUS): benches/clock_stimulus.py benches/sar_stimulus.py
+	python3 benches/clock_stimulus.py
 
 # ==========================================================================
 # Comparator layout
