@@ -29,12 +29,14 @@ XRQN3   REQ    CLAMP  DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=0.65  l=0.15  
 * edge moves the sampling instant with the input. The rising edge is made
 * fast for that reason.
 XOBP    OBM    REQ    DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=12.00 l=0.15  ad=3.48  as=3.48  pd=24.58 ps=24.58    $ with XOBK as fast as one of 6.00
-XOBK1   ONB    KG     OBM    DVDD  sky130_fd_pr__pfet_01v8_hvt  w=20.00 l=0.35  ad=2.90  as=5.80  pd=20.29 ps=40.58    $ 0.4 nA back from the lifted ONB at ff, 125 C
-XOBK2   ONB    KG     OBM    DVDD  sky130_fd_pr__pfet_01v8_hvt  w=20.00 l=0.35  ad=2.90  as=5.80  pd=20.29 ps=40.58
+XOBK1   ONB    KG     OBM    ONB   sky130_fd_pr__pfet_01v8_hvt  w=20.00 l=0.35  ad=2.90  as=5.80  pd=20.29 ps=40.58    $ own n-well on ONB, so the lift forward-biases no drain
+XOBK2   ONB    KG     OBM    ONB   sky130_fd_pr__pfet_01v8_hvt  w=20.00 l=0.35  ad=2.90  as=5.80  pd=20.29 ps=40.58
 XOBG    OBH    REQ    DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42     $ floor in hold only, minimum
-XOBH    ONB    ONB    OBH    DVDD  sky130_fd_pr__pfet_01v8_hvt  w=2.00  l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58     $ floor for a long hold, off once ONB is lifted
-XOBC    ONB    DVDD   OBC    DVSS  sky130_fd_pr__nfet_01v8      w=4.00  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58     $ cascode, ONB is lifted above DVDD
-XOBN    OBC    REQ    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=4.00  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58     $ turn-on, not timed
+XOBH    OBH    OBH    ONB    DVSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.50  ad=0.12  as=0.12  pd=1.42  ps=1.42     $ floor for a long hold, an nfet so that the lift biases no junction forward
+XOBC    ONB    DVDD   OBC    DVSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42     $ cascode, ONB is lifted above DVDD; small drain on ONB
+XOBN    OBC    REQ    OBS    DVSS  sky130_fd_pr__nfet_01v8      w=0.42  l=1.00  ad=0.12  as=0.12  pd=1.42  ps=1.42     $ turn-on, not timed; stacked and long to leak little from ONB
+XOBS    OBS    REQ    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=0.42  l=1.00  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XOBM    DVSS   ONB    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=2.50  l=1.20  ad=0.73  as=0.73  pd=5.58  ps=5.58     $ gate capacitor, holds the lift below 0.4 V at ss, -40 C
 
 * ON is taken from a copy of ONB, so that no logic gate sits on the lifted
 * node.
@@ -47,18 +49,20 @@ XONN    ON     ONR    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=1.00  l=0.15  
 * gate lift in hold
 * --------------------------------------------------------------------------
 * About 20 ns after the switch opens, XOBK turns off and ONB floats. The
-* XOBK channel charge lifts ONB by 0.15 to 0.19 V above DVDD, which cuts
-* the pfet leak from an input near 1.4 V into the held plate about fifteen
-* times at ff, 125 C and 1.62 V. XOBK and XOBH are high-Vt and long because
-* they face the lifted node with no gate drive. The float ends with the
-* hold or at power-down. ONB reaches gates only of the switch pfet and
-* XOBH, and the lift stays below the 0.4 V bottom of the input range, so no
-* oxide sees more than DVDD.
+* XOBK channel charge lifts ONB by 0.21 V above DVDD at ff, 125 C and by
+* up to 0.35 V at ss, -40 C, which cuts the pfet leak from an input near
+* 1.4 V into the held plate. The lift stays below the 0.4 V bottom of the
+* input range, so no oxide sees more than DVDD. ONB reaches gates only of
+* the switch pfet and the XOBM capacitor. The float ends with the hold or
+* at power-down.
 *
-* Should the clock stop in hold, ONB sinks to the XOBH floor, 0.4 V below
-* DVDD at 125 C and 0.7 V below at -40 C (operating point), where an input
-* near the top of the range reaches TOP again. The controller never holds
-* longer than one conversion.
+* A lift must last through a hold at a 500 kHz clock, about 15 us. Every
+* junction on ONB is therefore an n+ drain or sits in the XOBK well, which
+* follows ONB, and the pull-down is long and stacked. No p+ junction in a
+* DVDD well is forward-biased by the lift.
+*
+* Should the clock stop in hold, ONB settles near DVDD at 125 C and at the
+* XOBH floor, 0.4 V below DVDD, at -40 C (operating point).
 
 * float delay, REQ low for a few ns
 XKDP    REQB1  REQ    DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=0.42  l=2.00  ad=0.12  as=0.12  pd=1.42  ps=1.42     $ long, sets the float delay
@@ -77,7 +81,7 @@ XKQN3   BST    PARKD  DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  
 * float ONB
 XKBP    BSTB   BST    DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=1.00  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58     $ minimum
 XKBN    BSTB   BST    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
-XKGP    KG     BSTB   DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=0.42  l=1.00  ad=0.12  as=0.12  pd=1.42  ps=1.42     $ slow, sets the lift with XOBK
+XKGP    KG     BSTB   DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=0.42  l=1.00  ad=0.12  as=0.12  pd=1.42  ps=1.42     $ slow, sets the lift with XOBK and XOBM
 XKGN    KG     BSTB   DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=2.00  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * clamp request, NOR of ON and PARKDB
@@ -162,6 +166,7 @@ CWPB    PARKDB  DVSS  1f
 CWRQ    REQ     DVSS  1f
 CWON    ON      DVSS  3f
 CWOB    ONB     DVSS  3f
+CWOK    ONB     DVSS  10f    $ n-well of XOBK, about 60 um2 and its sidewall
 CWOR    ONR     DVSS  1f
 CWOH    OBH     DVSS  1f
 CWKD    REQB1   DVSS  1f
