@@ -67,8 +67,9 @@ set wr_singlescale
 set wr_vecnames
 save trk xana.topp xana.topn
 * A 5 ns step with the default reltol reads 10 % low at tt, so both are
-* tightened here.
-tran 0.5n 30.7u 0 1n
+* tightened here. A 2 ns step moved dist_mv by 0.001 mV at ss and took
+* half the time of a 1 ns step.
+tran 0.5n 30.7u 0 2n
 wrdata sample_dist.txt trk xana.topp xana.topn
 .endc
 .end
