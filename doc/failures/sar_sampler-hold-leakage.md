@@ -123,3 +123,126 @@ signoff/oleander_sar.toml conv --corner ff --at vdd=1.62 --at dvdd=1.62
 -j 1` reads 252, 3, 248 and 7 (convert_low_supply met, step error
 0.321 LSB), both at 8735c7e on 2026-12-25, schematic sampler with the
 comparator extracted.
+
+## Hold at a slow clock
+
+A conversion holds its sample for about 7.5 clock cycles, 1.25 us at
+6 MHz and 15 us at 500 kHz. With the gate lift above, the dc8 inputs at
+ff, 125 C with both supplies at 1.62 V read 4, 39, 71, 104, 151, 187,
+223 and 255 at a 500 kHz clock for the inputs at 8.1, 40.9, 72.1, 104.9,
+151.1, 183.9, 215.1 and 247.9 LSB, 8 LSB out at both ends (whole circuit,
+schematic sampler with the comparator extracted, at fd094dc). The same
+inputs read 6, 39, 71, 104, 151, 184, 216 and 249 at 6 MHz, where the
+gain error at this crossing (1.27 LSB at full scale) already puts the
+two end inputs 2 LSB out.
+
+### Mechanism
+
+Both samplers were run with their arrays, drivers and the extracted
+comparator at ff, 125 C and 1.62 V, with the input at 247.9 LSB held and
+the P array switched 0.49 V down 100 ns after sampling, as the conversion
+leaves it (a scratch ngspice deck on signoff's header and netlists of
+fd094dc, device currents read from the transient). The lift put ONB at
+1.75 V. From there ONB fell by about 25 mV/us, because the off current of
+the turn-on path XOBC and XOBN (4 um at L = 0.15 um) drew 1.0 to 1.6 nA
+from it. As ONB fell toward the input plus the pfet threshold, the pfet
+leak into the held plate grew from 1.5 nA to 90 nA a side: the plate had
+risen 33 mV by 8 us and had reached the input by 16 us. ONB was then at
+1.36 V, still above the XOBH floor of 1.22 V, so the floor was not the
+cause. The junctions of the switch and the clamp (about 20 pA), the
+driver VCM switches (the bottom plates are driven) and the comparator
+input (a gate) play no part.
+
+Once the pull-down was weakened, the lift itself bled away. Every p+
+junction on ONB sits in a DVDD well and is forward-biased by the lift.
+In attempt 8 below, 1 us after sampling, the drain of XOBH drew 0.59 nA
+and the two XOBK drains 0.08 nA each. In attempt 16, with a higher lift,
+the XOBK drains drew 0.37 nA each and their channels 0.26 nA each.
+
+### Attempts
+
+Each attempt below changed only the gate logic of the scratch copy. ONB
+is given 0.5 us and 16 us after sampling, and the drift is that of the
+held P plate over the same 15.5 us, against 7.81 mV for one LSB of the
+differential. The peak lift is given where it was run at other corners.
+
+| Attempt | Gate logic | ONB, V | Drift, mV |
+|---|---|---|---|
+| 7 | as built at fd094dc | 1.750, 1.362 | 486 |
+| 8 | XOBN 1 um at L = 1 um | 1.779, 1.661 | 13.8 |
+| 9 | XOBN as two of 1 um at L = 0.5 um in series | 1.750, 1.653 | 17.3 |
+| 10 | attempt 8 without XOBH | 1.767, 1.688 | 8.6 |
+| 11 | XOBN as two of 0.42 um at L = 1 um in series, XOBC 0.42 um, no XOBH | 1.748, 1.701 | 8.1 |
+| 12 | attempt 11 with XOBH 0.42 um | 1.702, 1.666 | 18.2 |
+| 13 | attempt 11 with XKGP at L = 0.5 um | 1.766, 1.706 | 6.7 |
+| 14 | attempt 11 with XKGP at L = 0.15 um | 1.835, 1.722 | 4.1 |
+| 15 | attempt 14 without XOBG, so with no floor | 1.857, 1.721 | 3.9 |
+| 16 | attempt 14 with an nfet floor in place of XOBH | 1.847, 1.722 | 4.0 |
+| 17 | attempt 16 with XOBK in a well on ONB (15 fF estimated) and XKGP back at L = 1 um | 1.904, 1.808 | 0.43 |
+| 18 | attempt 17 with XKGP at L = 3 um | 1.774, 1.712 | 5.3 |
+| 19 | attempt 17 with a 2 x 1.2 um nfet gate capacitor on ONB | 1.821, 1.762 | 1.8 |
+| 20 | attempt 19 with the well at 10 fF and the capacitor 2.5 x 1.2 um | 1.821, 1.762 | 1.8 |
+
+Attempt 15 sank to 1.60 V by 99 us, below DVDD, so a floor is still
+needed for a stopped clock. Attempt 16 was run on the whole circuit at
+500 kHz and read 6, 40, 71, 104, 151, 184, 216 and 249, with an analog
+error of 1.31 and 1.60 LSB at 215.9 and 247.9 LSB against 0.85 and 1.17
+at 6 MHz, so the leak still added about 0.45 LSB at the top. Attempt 17
+lifts ONB by 0.40 V at ss, -40 C and 1.62 V and by 0.41 V at 1.98 V,
+where no bleed trims the lift, and so puts more than DVDD across the
+switch pfet's oxide at the bottom of the input range. A slower KG edge
+(attempt 18) raised the peak lift at ss, -40 C, 1.98 V to 0.52 V.
+Attempt 19 brought it to 0.36 V, and attempt 20, the one built at
+b4fbe75, peaks at 0.35 V at ss, -40 C, 1.62 V, 0.31 V at 1.98 V, and
+0.21 V at ff, 125 C at either supply (scratch deck above at each corner).
+
+With the n-well of XOBK on ONB, the lift forward-biases no junction, and
+the nfet floor and the nfet gate capacitor put only n+ diffusion and gate
+on ONB. The XOBK well is an estimated 10 fF to the substrate, as for the
+BP well. The stacked pull-down turns the switch on (ONB below 0.16 V)
+13 ns after TRK rises at ff, 125 C, 1.62 V and 5 ns after at ss, -40 C,
+against about 1 ns before, well inside the tracking time. The sampling
+edge is unchanged: ONB reaches 1.2 V 0.93 ns after TRK falls at ss,
+-40 C, 1.62 V (1.00 ns before) and 0.64 ns after at ff, 125 C (0.66 ns).
+In a static hold the operating point puts ONB at 1.615 V at ff, 125 C,
+1.62 V and at the floor, 1.217 V, at ss, -40 C.
+
+### Results at the slow clock
+
+The whole circuit at ff, 125 C, both supplies at 1.62 V (schematic
+sampler, comparator extracted) gave the analog errors below. The 6 MHz
+column is `signoff sim signoff/oleander_sar.toml dc8 --corner ff --at
+vdd=1.62 --at dvdd=1.62 -j 1`, the 500 kHz column the same deck on the
+stimulus of `python3 benches/clock_stimulus.py --dc8 --clock 500e3`, both
+at b4fbe75. The difference is the share of the slow clock.
+
+| Input, LSB | 6 MHz, LSB | 500 kHz, LSB | Difference, LSB | Codes, 6 MHz and 500 kHz |
+|---|---|---|---|---|
+| 8.1 | -1.150 | -1.144 | +0.006 | 6, 6 |
+| 40.9 | -0.835 | -0.833 | +0.002 | 40, 40 |
+| 72.1 | -0.539 | -0.537 | +0.001 | 71, 71 |
+| 104.9 | -0.219 | -0.220 | -0.001 | 104, 104 |
+| 151.1 | +0.220 | +0.218 | -0.002 | 151, 151 |
+| 183.9 | +0.538 | +0.540 | +0.002 | 184, 184 |
+| 215.9 | +0.838 | +0.930 | +0.092 | 215, 216 |
+| 247.9 | +1.153 | +1.228 | +0.075 | 249, 249 |
+
+The gain error at this crossing is 1.23 LSB at 6 MHz, against 1.27 LSB
+before the change (the same dc8 run at fd094dc), so both end inputs still
+read 2 LSB out at any clock. That is the gain error of the switch and
+not the hold, and it is left to the switch sizing.
+
+The project row hold_leak keeps the case: the slow_clock bench converts
+251.9, 4.1 and 247.9 LSB at 6 MHz and at 500 kHz in two runs and judges
+the largest change of analog error, at most 0.25 LSB. At b4fbe75 it reads
+0.143 LSB (-0.143, +0.097 and +0.078; `signoff sim
+signoff/oleander_sar.toml slow_clock --corner ff --at vdd=1.62 --at
+dvdd=1.62 -j 1`).
+
+The same three inputs at a 250 kHz clock (the bench's deck on the
+stimulus of `python3 benches/clock_stimulus.py --clock 250e3`, scratch
+configuration, set against the 6 MHz run of the bench above) change by
+-0.608, +0.403 and +0.384 LSB, so 500 kHz is the lowest clock stated. At
+250 kHz the first two conversions move toward zero rather than up, so a
+second slow-clock effect joins the pfet leak there. Its mechanism was
+not found.
