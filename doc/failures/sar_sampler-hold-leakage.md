@@ -246,3 +246,34 @@ configuration, set against the 6 MHz run of the bench above) change by
 250 kHz the first two conversions move toward zero rather than up, so a
 second slow-clock effect joins the pfet leak there. Its mechanism was
 not found.
+
+### Rows at 6 MHz
+
+The rows that the change can reach were run once at b4fbe75 with
+`signoff sim signoff/oleander_sar.toml BENCH --corner C -j 1` (schematic
+sampler, comparator extracted). Where a figure moved or missed, the same
+command was run on the committed sampler of fd094dc. Before-figures with
+no run of fd094dc are those of the earlier sections of this note. The
+results are listed below.
+
+| Bench | Corner | Before | b4fbe75 |
+|---|---|---|---|
+| conv | tt, ss | | codes 252, 3, 248, 7, 130, 125, step 0.125 and 0.063 LSB |
+| conv | ff | fd094dc: codes 253, 2, 249, 6, 130, 125, step 0.205 LSB | codes 253, 2, 249, 6, 130, 125, step 0.206 LSB |
+| conv | ff, 1.62 V | fd094dc: codes 253, 2, 249, 6, 130, 125, step 0.216 LSB | codes 253, 2, 249, 6, 130, 125, step 0.223 LSB |
+| dc8 | ff, 1.62 V | fd094dc: analog error 1.205 LSB, gain 1.272 LSB | analog error 1.153 LSB, gain 1.230 LSB |
+| sample_dist | tt, 2 ns step | fd094dc: 0.170 mV | 0.188 mV |
+| sample_dist | ss, 1 ns step | fd094dc: 0.758 mV | 0.781 mV |
+| sample_dist | ff, 2 ns step | | 0.062 mV |
+| sampler_tau | tt, ss, ff | 3.7, 7.5, 2.9 ns | 3.73, 7.54, 2.95 ns |
+| cdac_cp | tt, ss, ff | 1.30, 1.12, 1.69 units | 1.298, 1.117, 1.688 units |
+| pd | ff | input 0.0011 uA, rails 0.20 mV, DVDD 0.549 uA | AVDD 0.0039 uA, input 0.0011 uA, rails 0.20 mV, DVDD 0.546 uA |
+| wake | tt, ss | | codes 19, 128, 236 |
+| wake | ff | fd094dc: codes 18, 128, 237 | codes 18, 128, 237 |
+
+The conv and wake codes at ff are the same on both samplers, and both
+miss convert, convert_low_supply and wake there by 2 LSB at the end
+inputs, which sit 0.1 LSB inside the edge that a gain above one crosses
+first. That is the gain error of the array and switch at ff, not the
+hold. The held-sample distortion rises by about 0.02 mV at tt and ss and
+stays far below its 1 mV row.
