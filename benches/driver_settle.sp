@@ -72,6 +72,7 @@ XTOPN   TOPN AVSS  sky130_fd_pr__cap_mim_m3_1  w=56.42  l=56.42    $ 6.4 pF, the
 
 .control
 set num_threads=1
+option klu
 save v(top) v(b6) v(en6) v(park) v(parkd) v(vin)
 tran 0.1n 5500n 0 0.2n
 
