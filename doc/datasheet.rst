@@ -44,6 +44,28 @@ earlier in tracking into the MSB decision. A comparator that has not
 decided by the capture edge is read as a fixed value, and the conversion
 goes on.
 
+The clock may run from 500 kHz to 6 MHz, so the sample rate is 41.7 to
+500 kS/s. Every row of the specification is run at 6 MHz. At slower clocks
+the held sample must last longer, and the sampler's gate lift holds it for
+a 500 kHz conversion. The figures at the slow end are listed below, from
+the slow_clock bench and from dc8 at the slower clock (ff, 125 °C, both
+supplies at 1.62 V, ``signoff sim`` at b4fbe75, transistors). Below
+500 kHz the held sample drifts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Change of analog error against 6 MHz
+     - 500 kHz
+     - 250 kHz
+   * - slow_clock, three inputs near the ends (hold_leak row, at most 0.25 LSB)
+     - 0.143 LSB
+     - 0.61 LSB
+   * - dc8, eight inputs
+     - 0.092 LSB
+     - not run
+
 The top plates of the second conversion of the conv testbench at tt are
 shown below (doc/plots/conversion_top_plates.png, transistors).
 
