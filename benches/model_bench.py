@@ -46,6 +46,7 @@ RAMP_HITS = 32
 RAMP_OVER = 1.02
 DECIDE_MV = (0.1, 0.4, 2.0, 10.0, 100.0, 1000.0)
 HOLD_POINTS = 6
+APERTURE_POINTS = 3
 TRACK_LEVELS = [round(0.4 + 0.1 * index, 1) for index in range(11)]
 UNDECIDED_NS = 1000.0
 SEED = 1
@@ -191,6 +192,40 @@ def held_error(run):
     return ngspice("hold", deck(BENCHES / "sampler_hold.sp", run, before_end=extra), run, names)
 
 
+def sampler_aperture(run, figures):
+    """Time from the TRK fall to the switch opening at each level: the
+    tracking time constant less the lag of a sample held from a ramp."""
+    lines = []
+    for index in range(APERTURE_POINTS):
+        lines += [f"  let lag_one = levels[{index}]", f"  echo \"lag_v_{index + 1} = $&lag_one\"",
+                  f"  let lag_one = lag_ns[{index}]", f"  echo \"lag_ns_{index + 1} = $&lag_one\""]
+    extra = "if ok > 0\n" + "\n".join(lines) + "\nend\n"
+    names = ["lag_spread_ns"] + [f"lag_{kind}_{index + 1}" for index in range(APERTURE_POINTS) for kind in ("v", "ns")]
+    lags = ngspice("aperture", deck(BENCHES / "sampler_aperture.sp", run, before_end=extra), run, names)
+
+    levels = TRACK_LEVELS
+    taus = [figures[f"track_ns_{index}"] for index in range(1, len(TRACK_LEVELS) + 1)]
+    for index in range(1, APERTURE_POINTS + 1):
+        level = lags[f"lag_v_{index}"]
+        aperture = interpolate(level, levels, taus) - lags[f"lag_ns_{index}"]
+        if aperture < 0:
+            raise BenchError(f"aperture: a sample at {level:.2f} V lags more than the tracking time constant")
+        lags[f"aperture_v_{index}"] = level
+        lags[f"aperture_ns_{index}"] = aperture
+    return lags
+
+
+def interpolate(x, xs, ys):
+    if not all(later > earlier for earlier, later in zip(xs, xs[1:])):
+        raise BenchError("the tracking levels do not rise")
+    if x <= xs[0]:
+        return ys[0]
+    for index in range(1, len(xs)):
+        if x <= xs[index]:
+            return ys[index - 1] + (ys[index] - ys[index - 1]) * (x - xs[index - 1]) / (xs[index] - xs[index - 1])
+    return ys[-1]
+
+
 SETTLE_CONTROL = """
 .control
 set num_threads=1
@@ -334,6 +369,9 @@ def model_parameters(run, figures):
         lines += [f"track_v_{index} = {level}", f"track_ns_{index} = {figures[f'track_ns_{index}']}"]
     for index in range(1, HOLD_POINTS + 1):
         lines += [f"hold_v_{index} = {figures[f'hold_v_{index}']}", f"hold_mv_{index} = {figures[f'hold_mv_{index}']}"]
+    for index in range(1, APERTURE_POINTS + 1):
+        lines += [f"aperture_v_{index} = {figures[f'aperture_v_{index}']}",
+                  f"aperture_ns_{index} = {figures[f'aperture_ns_{index}']:.4f}"]
     for index in range(1, len(DECIDE_MV) + 1):
         lines += [f"decide_mv_{index} = {figures[f'decide_mv_{index}']}",
                   f"decide_ns_{index} = {figures[f'decide_ns_{index}']}"]
@@ -403,6 +441,7 @@ def block_figures(run):
     figures.update(array_capacitances(run))
     figures.update(tracking(run))
     figures.update(held_error(run))
+    figures.update(sampler_aperture(run, figures))
     figures.update(settling(run))
     figures.update(decision_time(run, figures["offset_mv"]))
     figures["unit_sigma_pct"] = unit_sigma_pct(run)
@@ -490,6 +529,9 @@ def main(argv=None):
     print(f"tau_spread_ns = {figures['tau_spread_ns']:.3f}")
     print(f"hold_spread_mv = {figures['hold_spread_mv']:.3f}")
     print(f"kick_spread_mv = {figures['kick_spread_mv']:.3f}")
+    apertures = [figures[f"aperture_ns_{index}"] for index in range(1, APERTURE_POINTS + 1)]
+    print(f"aperture_ns = {max(apertures):.3f}")
+    print(f"aperture_spread_ns = {max(apertures) - min(apertures):.3f}")
     print(f"tau_dac_ns = {figures['tau_dac_ns']:.3f}")
     print(f"dac_delay_ns = {figures['dac_delay_ns']:.3f}")
     for index, millivolts in enumerate(DECIDE_MV, start=1):

@@ -40,23 +40,28 @@ module sar_model (
     real decide_ns      = 1.0;      // decision time without a table
     int  seed           = 1;
 
-    // tracking time constant and held error against input, and decision
-    // time against |Vd|
+    // tracking time constant, held error and aperture against input, and
+    // decision time against |Vd|
     real track_v  [TABLE_SIZE];
     real track_ns [TABLE_SIZE];
     real hold_v   [TABLE_SIZE];
     real hold_mv  [TABLE_SIZE];
+    real aperture_v  [TABLE_SIZE];
+    real aperture_ns [TABLE_SIZE];
     real decide_mv_table [TABLE_SIZE];
     real decide_ns_table [TABLE_SIZE];
-    int  track_points  = 0;
-    int  hold_points   = 0;
-    int  decide_points = 0;
+    int  track_points    = 0;
+    int  hold_points     = 0;
+    int  aperture_points = 0;
+    int  decide_points   = 0;
 
     // entries named in the file
     logic [TABLE_SIZE-1:0] track_v_given   = '0;
     logic [TABLE_SIZE-1:0] track_ns_given  = '0;
     logic [TABLE_SIZE-1:0] hold_v_given    = '0;
     logic [TABLE_SIZE-1:0] hold_mv_given   = '0;
+    logic [TABLE_SIZE-1:0] aperture_v_given  = '0;
+    logic [TABLE_SIZE-1:0] aperture_ns_given = '0;
     logic [TABLE_SIZE-1:0] decide_mv_given = '0;
     logic [TABLE_SIZE-1:0] decide_ns_given = '0;
 
@@ -106,6 +111,12 @@ module sar_model (
         end else if ($sscanf(name, "hold_mv_%d", index) == 1 && name == $sformatf("hold_mv_%0d", index)) begin
             hold_mv[table_index(name, index)] = value;
             hold_mv_given[index - 1] = 1'b1;
+        end else if ($sscanf(name, "aperture_v_%d", index) == 1 && name == $sformatf("aperture_v_%0d", index)) begin
+            aperture_v[table_index(name, index)] = value;
+            aperture_v_given[index - 1] = 1'b1;
+        end else if ($sscanf(name, "aperture_ns_%d", index) == 1 && name == $sformatf("aperture_ns_%0d", index)) begin
+            aperture_ns[table_index(name, index)] = value;
+            aperture_ns_given[index - 1] = 1'b1;
         end else if ($sscanf(name, "decide_mv_%d", index) == 1 && name == $sformatf("decide_mv_%0d", index)) begin
             decide_mv_table[table_index(name, index)] = value;
             decide_mv_given[index - 1] = 1'b1;
@@ -159,9 +170,10 @@ module sar_model (
         if (abscissa_given != value_given || abscissa_given != (TABLE_SIZE'(1) << points) - 1)
             $fatal(1, "sar_model: the %s table has a gap or a lone column", name);
         for (int k = 1; k < points; k++)
-            if ((name == "track")  ? track_v[k] <= track_v[k - 1] :
-                (name == "hold")   ? hold_v[k] <= hold_v[k - 1]
-                                   : decide_mv_table[k] <= decide_mv_table[k - 1])
+            if ((name == "track")    ? track_v[k] <= track_v[k - 1] :
+                (name == "hold")     ? hold_v[k] <= hold_v[k - 1] :
+                (name == "aperture") ? aperture_v[k] <= aperture_v[k - 1]
+                                     : decide_mv_table[k] <= decide_mv_table[k - 1])
                 $fatal(1, "sar_model: the %s table does not rise at entry %0d", name, k + 1);
         return points;
     endfunction
@@ -229,6 +241,21 @@ module sar_model (
                 return 1e-3 * (hold_mv[k - 1] + (hold_mv[k] - hold_mv[k - 1])
                                * (vin - hold_v[k - 1]) / (hold_v[k] - hold_v[k - 1]));
         return 1e-3 * hold_mv[hold_points - 1];
+    endfunction
+
+    // Time from the TRK fall to the opening of the switch, in ns. Negative
+    // entries are refused. aperture_v ascending; flat beyond both ends.
+    function automatic real aperture_delay(real vin);
+        int k;
+        if (aperture_points == 0)
+            return 0.0;
+        if (vin <= aperture_v[0])
+            return aperture_ns[0];
+        for (k = 1; k < aperture_points; k++)
+            if (vin <= aperture_v[k])
+                return aperture_ns[k - 1] + (aperture_ns[k] - aperture_ns[k - 1])
+                       * (vin - aperture_v[k - 1]) / (aperture_v[k] - aperture_v[k - 1]);
+        return aperture_ns[aperture_points - 1];
     endfunction
 
     // Interpolated in log |Vd|. Below the first point the first segment is
@@ -362,13 +389,15 @@ module sar_model (
     // Each top plate follows its input through a first-order RC whose time
     // constant is read at the input level. The input is taken as held
     // between its changes, so each step is exact for the staircase that a
-    // testbench drives.
+    // testbench drives. Each side opens its switch on its own, one aperture
+    // delay after the TRK fall.
     real  sample_p;
     real  sample_n;
     real  held_p;
     real  held_n;
     real  last_change;
-    logic tracking = 1'b0;
+    logic tracking_p = 1'b0;
+    logic tracking_n = 1'b0;
 
     function automatic real tracked(real from, real vin, real since);
         real tau;
@@ -381,10 +410,10 @@ module sar_model (
     endfunction
 
     task automatic advance();
-        if (tracking) begin
+        if (tracking_p)
             sample_p = tracked(sample_p, held_p, $realtime - last_change);
+        if (tracking_n)
             sample_n = tracked(sample_n, held_n, $realtime - last_change);
-        end
         held_p      = vinp;
         held_n      = vinn;
         last_change = $realtime;
@@ -395,21 +424,55 @@ module sar_model (
 
     always @(posedge trk) begin
         advance();
-        tracking = 1'b1;
+        tracking_p = 1'b1;
+        tracking_n = 1'b1;
     end
 
     // Channel charge of the opening switch, read from a block run as the
-    // held error at each input level, then kT/C of the whole top plate, one
-    // draw a side.
-    always @(negedge trk) begin
+    // held error at each input level, then kT/C of the whole top plate. The
+    // two kT/C draws are taken at the TRK fall, P side first, so the draw
+    // order does not depend on which switch opens first.
+    real ktc_p;
+    real ktc_n;
+
+    task automatic open_p();
         advance();
-        tracking = 1'b0;
-        sample_p += held_error(sample_p);
-        sample_n += held_error(sample_n);
+        tracking_p = 1'b0;
+        sample_p += held_error(sample_p) + ktc_p;
+    endtask
+
+    task automatic open_n();
+        advance();
+        tracking_n = 1'b0;
+        sample_n += held_error(sample_n) + ktc_n;
+    endtask
+
+    always @(negedge trk) begin
+        real delay_p;
+        real delay_n;
+        advance();
+        ktc_p = 0.0;
+        ktc_n = 0.0;
         if (ktc > 0.0) begin
-            sample_p += $sqrt(BOLTZMANN * (temp_c + 273.15) / (ctotal_p * 1e-15)) * gaussian(KTC);
-            sample_n += $sqrt(BOLTZMANN * (temp_c + 273.15) / (ctotal_n * 1e-15)) * gaussian(KTC);
+            ktc_p = $sqrt(BOLTZMANN * (temp_c + 273.15) / (ctotal_p * 1e-15)) * gaussian(KTC);
+            ktc_n = $sqrt(BOLTZMANN * (temp_c + 273.15) / (ctotal_n * 1e-15)) * gaussian(KTC);
         end
+        delay_p = aperture_delay(held_p);
+        delay_n = aperture_delay(held_n);
+        if (delay_p <= 0.0)
+            open_p();
+        if (delay_n <= 0.0)
+            open_n();
+        fork
+            if (delay_p > 0.0) begin
+                #(delay_p);
+                open_p();
+            end
+            if (delay_n > 0.0) begin
+                #(delay_n);
+                open_n();
+            end
+        join_none
     end
 
     // ======================================================================
@@ -488,7 +551,11 @@ module sar_model (
             read_parameters(file_name);
             track_points  = table_points("track", track_v_given, track_ns_given);
             hold_points   = table_points("hold", hold_v_given, hold_mv_given);
+            aperture_points = table_points("aperture", aperture_v_given, aperture_ns_given);
             decide_points = table_points("decide", decide_mv_given, decide_ns_given);
+            for (int k = 0; k < aperture_points; k++)
+                if (aperture_ns[k] < 0.0)
+                    $fatal(1, "sar_model: aperture_ns_%0d is negative", k + 1);
         end
 
         seed_mismatch = seed;

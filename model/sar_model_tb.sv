@@ -27,6 +27,7 @@ module sar_model_tb;
     int    input_kind  = DC;
     string levels_file = "";
     string codes_file  = "codes.txt";
+    string held_file   = "";
     int    samples     = 0;
     int    repeat_dc   = 1;
     int    sine_cycles = 1;
@@ -38,6 +39,7 @@ module sar_model_tb;
     real   step_ns     = 0.5;
     real   coarse_ns   = 10.0;
     real   window_ns   = 150.0;
+    real   after_ns    = 10.0;
 
     real   levels [$];
 
@@ -108,10 +110,10 @@ module sar_model_tb;
         endcase
     endfunction
 
-    // The input is stepped finely in the window before each sampling
-    // instant and coarsely elsewhere. The model holds the input between
-    // steps, and the tracking before the window is forgotten long before
-    // TRK falls.
+    // The input is stepped finely from window_ns before each sampling
+    // instant to after_ns past it, where a switch may still be open, and
+    // coarsely elsewhere. The model holds the input between steps, and the
+    // tracking before the window is forgotten long before TRK falls.
     function automatic real next_step(real t);
         real period;
         real to_sample;
@@ -121,7 +123,7 @@ module sar_model_tb;
         to_sample = t_first - t;
         if (to_sample < 0.0)
             to_sample += period * ($floor(-to_sample / period) + 1.0);
-        if (to_sample <= window_ns + step_ns)
+        if (to_sample <= window_ns + step_ns || period - to_sample < after_ns)
             return step_ns;
         return (to_sample - window_ns < coarse_ns) ? to_sample - window_ns : coarse_ns;
     endfunction
@@ -139,11 +141,20 @@ module sar_model_tb;
     // ======================================================================
 
     int codes;
+    int held = 0;
 
     always @(posedge clk)
         if (eoc) begin
             $fdisplay(codes, "%0d", d);
             conversion++;
+        end
+
+    // +held=FILE: the held top-plate difference 40 ns after each TRK fall,
+    // once both switches have opened, in V
+    always @(negedge trk)
+        if (held != 0) begin
+            #40;
+            $fdisplay(held, "%.9f", analog.sample_p - analog.sample_n);
         end
 
     // ======================================================================
@@ -184,6 +195,7 @@ module sar_model_tb;
         void'($value$plusargs("input=%s", kind_name));
         void'($value$plusargs("levels=%s", levels_file));
         void'($value$plusargs("codes=%s", codes_file));
+        void'($value$plusargs("held=%s", held_file));
         void'($value$plusargs("samples=%d", samples));
         void'($value$plusargs("repeat=%d", repeat_dc));
         void'($value$plusargs("cycles=%d", sine_cycles));
@@ -195,6 +207,7 @@ module sar_model_tb;
         void'($value$plusargs("step_ns=%f", step_ns));
         void'($value$plusargs("coarse_ns=%f", coarse_ns));
         void'($value$plusargs("window_ns=%f", window_ns));
+        void'($value$plusargs("after_ns=%f", after_ns));
 
         if (kind_name == "dc") begin
                 input_kind = DC;
@@ -214,6 +227,11 @@ module sar_model_tb;
         codes = $fopen(codes_file, "w");
         if (codes == 0)
             $fatal(1, "sar_model_tb: cannot write %s", codes_file);
+        if (held_file != "") begin
+            held = $fopen(held_file, "w");
+            if (held == 0)
+                $fatal(1, "sar_model_tb: cannot write %s", held_file);
+        end
 
         // PD pulsed from 1 ns to 30 ns, START raised at 450 ns and held.
         // PD rises after time 0, so the controller's reset sees an edge.
@@ -235,6 +253,8 @@ module sar_model_tb;
         if (conversion < samples)
             $fatal(1, "sar_model_tb: %0d of %0d codes after %0d cycles", conversion, samples, limit);
         $fclose(codes);
+        if (held != 0)
+            $fclose(held);
         $finish;
     end
 

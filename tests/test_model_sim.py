@@ -85,6 +85,44 @@ def test_short_bank_costs_sndr(executable, tmp_path):
     assert short < ideal - 5
 
 
+def held_sine(executable, folder, parameters):
+    arguments = ["+input=sine", "+samples=33", "+cycles=16", "+amplitude=0.944", "+phase=0.3",
+                 "+held=run.held", "+coarse_ns=0.5"]
+    result = run(executable, folder, arguments, parameters)
+    assert result.returncode == 0, result.stdout
+    return np.loadtxt(folder / "run.held")[:33]
+
+
+def test_aperture_holds_the_input_later(executable, tmp_path):
+    # With no tracking lag each side holds its input 20 ns after the TRK
+    # fall, so the held difference moves by 20 ns of the sine's slope.
+    table = "aperture_v_1 = 0.4\naperture_ns_1 = 20\naperture_v_2 = 1.4\naperture_ns_2 = 20\n"
+    on_time = held_sine(executable, tmp_path, "seed = 1\n")
+    late = held_sine(executable, tmp_path, table)
+    phase = 2 * np.pi * 16 * np.arange(33) / 33 + 0.3
+    slope = 0.944 * 2 * np.pi * 16 / 33 / (12 * 166.666) * np.cos(phase)
+    assert np.max(np.abs(on_time - 0.944 * np.sin(phase))) < 1e-3
+    assert np.max(np.abs(late - on_time - 20 * slope)) < 2e-3
+
+
+def test_aperture_is_read_on_each_side(executable, tmp_path):
+    # An aperture of 20 ns at 0.9 V, none at 0.4 V and 10 ns at 1.4 V
+    # delays each side by its own level, so a sample near mid-scale moves by
+    # about 40 ns of the differential slope over two and one near the top
+    # by about 12 ns.
+    table = ("aperture_v_1 = 0.4\naperture_ns_1 = 0\naperture_v_2 = 0.9\naperture_ns_2 = 20\n"
+             "aperture_v_3 = 1.4\naperture_ns_3 = 10\n")
+    on_time = held_sine(executable, tmp_path, "seed = 1\n")
+    bent = held_sine(executable, tmp_path, table)
+    phase = 2 * np.pi * 16 * np.arange(33) / 33 + 0.3
+    slope = 0.944 * 2 * np.pi * 16 / 33 / (12 * 166.666) * np.cos(phase)
+    positive = 0.9 + 0.472 * np.sin(phase)
+    negative = 0.9 - 0.472 * np.sin(phase)
+    delay = np.interp(positive, [0.4, 0.9, 1.4], [0, 20, 10]) + np.interp(negative, [0.4, 0.9, 1.4], [0, 20, 10])
+    assert np.max(np.abs(bent - on_time - 0.5 * slope * delay)) < 2e-3
+    assert np.ptp(delay) > 20
+
+
 @pytest.mark.parametrize("parameters", [
     "nokit = 1\n",
     "offset_mv 1\n",
@@ -95,6 +133,8 @@ def test_short_bank_costs_sndr(executable, tmp_path):
     "hold_v_1 = 0.4\nhold_mv_1 = 1\nhold_v_2 = 1.4\n",
     "hold_v_1 = 1.4\nhold_mv_1 = 1\nhold_v_2 = 0.4\nhold_mv_2 = 5\n",
     "hold_v_2 = 0.4\nhold_mv_2 = 1\n",
+    "aperture_v_1 = 0.4\naperture_ns_1 = -1\n",
+    "aperture_v_1 = 0.4\naperture_ns_1 = 1\naperture_v_2 = 1.4\n",
 ])
 def test_bad_parameter_file_is_fatal(executable, tmp_path, parameters):
     result = run(executable, tmp_path, centres(tmp_path, [8]), parameters)
