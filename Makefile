@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 # keep out -march=native, which gcc 12.2 miscompiles on some hosts.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all cosim stimulus layout flow test convert clean model linearity spectrum plots
+.PHONY: all cosim stimulus layout flow test convert clean model linearity spectrum plots sine
 all: cosim stimulus layout flow
 
 # ==========================================================================
@@ -94,6 +94,17 @@ linearity: $(MODEL_VVP)
 spectrum: $(MODEL_VVP)
 	python3 model/model_record.py spectrum --params $(MODEL_PARAMS) --executable $(MODEL_VVP) \
 	    --folder $(BUILD)/model/spectrum_$(CORNER)
+
+# A coherent sine at CORNER on the whole circuit, two simulations of 17
+# conversions at once, against the model on the block runs of
+# model_spectrum at the same corner. It takes about an hour of CPU at ss
+# and is not part of the sign-off run.
+SINE_BLOCKS := $(BUILD)/sine/blocks_$(CORNER)
+
+sine: cosim layout
+	signoff sim signoff/oleander_sar.toml model_spectrum --corner $(CORNER) -j 1 --out $(SINE_BLOCKS)
+	python3 benches/sine_bench.py --blocks $(SINE_BLOCKS)/spec/model_spectrum/$(CORNER) \
+	    --folder $(BUILD)/sine/$(CORNER)
 
 # ==========================================================================
 # Controller through the stock flow
