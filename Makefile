@@ -96,9 +96,9 @@ spectrum: $(MODEL_VVP)
 	    --folder $(BUILD)/model/spectrum_$(CORNER)
 
 # A coherent sine at CORNER on the whole circuit, two simulations of 17
-# conversions at once, against the model on the block runs of
-# model_spectrum at the same corner. It takes about an hour of CPU at ss
-# and is not part of the sign-off run.
+# and 18 conversions at once, against the model on the block runs of
+# model_spectrum at the same corner. It takes about half an hour of CPU at
+# ss and is not part of the sign-off run.
 SINE_BLOCKS := $(BUILD)/sine/blocks_$(CORNER)
 
 sine: cosim layout

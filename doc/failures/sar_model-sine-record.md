@@ -1,0 +1,84 @@
+# sar_model: a short transistor sine read 1.5 dB below the model at ss
+
+The design review found the model optimistic at ss: a coherent sine near
+Nyquist on the whole circuit read about 1.2 dB less SNDR than the model,
+about 1.7 mV rms of error beyond quantisation against 1.0 mV, with a
+residual near the top of the range that differed between rising and
+falling inputs by about 0.4 LSB.
+
+The first record of the sine bench repeated that finding. It had 32
+samples of 15 cycles (234.4 kHz, -0.5 dBFS) in two whole-circuit runs of
+16 conversions each, and the model ran the same sine with its sample 0 on
+the controller's TRK fall (the first version of `benches/sine_bench.py`,
+before 57917e5, run on 2026-12-25 at ss with the comparator extracted and
+the rest schematic).
+
+| Record | Transistors | Model | Ideal quantiser |
+|---|---|---|---|
+| SNDR, dB | 46.83 | 49.94 | 48.35 |
+| error beyond quantisation, mV rms | 1.68 | 0.00 | |
+| residual near the top, rising less falling, LSB | 0.45 | 0.14 | |
+
+## Cause
+
+The converter after the samplers adds nothing but gain, so the gap lay in
+the record and in the model's sampling instant, not in the circuit.
+
+- Every decision of the 34 conversions went with the sign of the
+  top-plate difference 2 ns before its comparator clock. The held
+  difference moved by less than 0.005 LSB from 40 ns after the TRK fall to
+  the MSB clock, so nothing charges the plates between sampling and the
+  first decision. 30 of the 32 codes equal an ideal quantisation of the
+  held difference.
+- The held difference 40 ns after each TRK fall departs from a fitted sine
+  by 0.743 mV rms. The model's samplers, run in a scratch script on the
+  same input and instants (time constant and held-error tables of the ss
+  block runs), depart by 0.737 mV.
+- With 15 cycles in 32 samples, sample n + 16 is the negative of sample n,
+  so the record holds 16 levels. The quantisation error of 16 levels moves
+  with the instants. The ideal quantiser read 48.35 dB at the TRK falls
+  taken from the table's 1 ns grid and 50.48 dB at instants 0.3 ns away,
+  and the model's held samples quantised at the transistors' instants read
+  51.70 dB.
+- The model held each side at the TRK fall of its zero-delay controller.
+  The transistors sample 1.48 ns later at the macro's TRK pin (the
+  controller's bridges and buffers), and the switch opens another 0.8 to
+  1.0 ns after that. The model therefore rounded a different set of
+  levels.
+
+## Fix
+
+The bench now runs 33 samples of 16 cycles (242.4 kHz), so no sample
+mirrors another. It takes the TRK falls from measures on the simulator's
+time points, moves the model's sine by their mean delay, and prints the
+held distortion of both beside the SNDR. The model holds each side one
+aperture after the TRK fall, read at 0.4, 0.9 and 1.4 V from the new
+sampler_aperture block run of the model bench: ramps of 0.5 V/us through
+each level in both directions, whose held samples lag by the tracking
+time constant less the aperture. The aperture is 0.84 to 0.97 ns at ss and
+0.41 to 0.49 ns at ff.
+
+## Attempts and checks
+
+1. The 32-sample record above, with the model on the controller's TRK
+   fall.
+2. 33 samples, the model with the aperture and its sine moved by the TRK
+   delay read from the table's 1 ns grid (1.35 ns): 50.78 dB on the
+   transistors, 50.00 dB on the model, 51.22 dB for the ideal quantiser,
+   4 of 33 codes apart.
+3. As 2, with the TRK falls measured in the deck (1.48 ns): see the table
+   in the model records, section 6.
+
+Scratch runs at ss on the corner's block netlist ruled out the other
+candidates:
+
+| Run | Result |
+|---|---|
+| sampler_tau with a falling staircase | 4.13 to 7.53 ns from 1.4 to 0.4 V, within 0.15 ns of the rising staircase at every level |
+| sampler_tau from 0.75 to 1.05 V in 25 mV steps | peak of 7.57 ns at 0.825 V, within 0.2 ns of the 0.1 V table interpolated |
+| sampler_aperture with TRK through a buf_2 | aperture 0.53 to 0.66 ns, 0.3 ns less than through 50 ohm |
+
+The transistors still hold 0.68 ns later than the model on average
+(attempt 3, a straight-line fit of the held difference against the
+slope), which was not traced. It is a fixed delay, which a long record does
+not see, but it moves the rounding of a short one.
