@@ -259,5 +259,43 @@ plates. The conv testbench steps its input 250 ns before sampling, from
 code 251 to 130 and from code 4 to 125, and reads 130 and 125 at every
 corner, where the controller without the extra evaluation read 127 and 128
 at tt. An input that falls within the last 83 ns before sampling can still
-leave a level on a source node, and no testbench covers it, so the case
-stays on the pending list.
+leave a level on a source node.
+
+The sine record in section 6 of "oleander_sar real-number model" holds
+one sample 1.6 LSB above mid-scale on the falling slope of a full-scale
+sine near Nyquist, whose input falls by 15.3 LSB in the last 83 ns before
+TRK falls. Its held difference is larger than the input, because the top
+plates lag a falling input. The table below gives that sample from `make
+sine CORNER=C` (whole circuit, comparator extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss
+     - tt
+     - ff
+   * - top-plate difference at the MSB clock, LSB
+     - 2.442
+     - 1.929
+     - 1.813
+   * - code read (ideal 129)
+     - 130
+     - 129
+     - 129
+   * - decisions against the top-plate difference, whole record
+     - 0
+     - 0
+     - 0
+
+The falling input does leave a level on the source node. At tt SRCP
+stood at 0.536 V and SRCN at 0.504 V just before the MSB clock, 32 mV
+apart for a held input difference of 11 mV, where the rising sample
+before it held 79 mV and had them 44 mV apart. About 25 mV of the earlier
+input therefore stayed on SRCP (ss: SRCP 0.457 V and SRCN 0.423 V, ff:
+SRCP 0.640 V and SRCN 0.608 V).
+The MSB decision still went with the held difference at every corner,
+so the level moves the MSB threshold by less than 2.4 LSB. The bound is
+that of one sample and lies well above the 0.25 LSB of the comp_memory
+row, so the case stays open.

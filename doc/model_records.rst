@@ -45,6 +45,11 @@ Each effect of the model and the run that sets it are listed below.
    * - drivers
      - dead time, then exponential settling of each bottom plate
      - driver_settle circuit, bank 64 steps to VREFN and VREFP
+   * - aperture
+     - each side holds its input one aperture after the TRK fall,
+       interpolated in the input level from three points, 0.4, 0.9 and
+       1.4 V
+     - sampler_aperture deck
    * - comparator
      - offset, Gaussian noise per decision (seeded) and decision time
        interpolated in log \|Vd\|. A decision due after CKC falls is
@@ -60,8 +65,19 @@ drivers at VCM and the comparator. It tracks each of six DC levels for
 table comes from the sampler in the corner's netlist, a change of the
 switch devices reaches the model without a change of the model.
 
-The same deck clocks the comparator once 83 ns after each TRK fall and
-reads what the pulse leaves on TOP. Each comparator half has its own input
+The switch opens a little after TRK falls, through the sampler's gate
+logic. The sampler_aperture deck runs the same circuit with a ramp of
+0.5 V/us through each of its three levels, once rising and once falling,
+with the comparator clocked until 83 ns before each TRK fall as in a
+conversion, and reads the held sample 30 to 40 ns after TRK falls. The held sample
+lags the input at the TRK fall by the tracking time constant less the
+aperture, so half the difference of the two ramps over the slope gives
+the lag, and the model bench takes the aperture as the time constant less
+that lag. A fixed aperture only delays the record, but it decides which
+levels a short record rounds.
+
+The sampler_hold deck also clocks the comparator once 83 ns after each
+TRK fall and reads what the pulse leaves on TOP. Each comparator half has its own input
 device, ramp and tail, so its kick depends on its own top plate only, and
 the part common to both sides cancels in the difference. The kick is left
 out of the model. At tt each pulse moves TOP by −0.35 to −0.39 mV from
@@ -392,3 +408,139 @@ from 5 ns to 1.6 us after the TRK fall moved it by less than 0.01 mV at
 whole conversion. Adding the comparator kick of section 1 per CKC pulse,
 as a trial on the same parameter files, changed no dc8 code at tt or ss
 and moved sndr_db by 0.03 dB, so it was not kept.
+
+6. Sine on the transistors
+--------------------------
+
+`make sine CORNER=C` runs model_spectrum at the corner for its block
+runs, parameter file and model executable, then a coherent sine of 33
+samples and 16 cycles (242.4 kHz, −0.5 dBFS) on the whole circuit in two
+simulations at once, of 17 and 18 conversions over different stretches of
+the sine, each opening with a conversion that is dropped. One sample sits
+1.6 LSB above mid-scale on the falling slope. The model runs the same
+sine with its phase moved by the delay of the transistors' TRK falls,
+which the deck measures on the simulator's own time points, and an ideal
+8-bit quantiser reads the source at those TRK falls. The bench is not part
+of the sign-off run.
+
+The bench prints the three SNDR figures, the error beyond quantisation
+(each record's departure from its own fitted sine, in quadrature less the
+ideal quantiser's), the held distortion of the top-plate difference 40 ns
+after each TRK fall, each decision whose sign disagrees with the top-plate
+difference 2 ns before its comparator clock (wrong_decisions, counted
+above 0.1 LSB), and the residuals of rising and falling samples. The
+table below gives the figures of `make sine CORNER=C` at commit 57917e5,
+run on 2026-12-25 with the transistor figures from the comparator
+extracted and the rest schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss
+     - tt
+     - ff
+   * - SNDR, transistors, dB
+     - 50.357
+     - 50.363
+     - 49.354
+   * - SNDR, model, dB
+     - 50.125
+     - 50.363
+     - 49.390
+   * - SNDR, ideal quantiser, dB
+     - 51.220
+     - 51.220
+     - 51.220
+   * - error beyond quantisation, transistors, mV rms
+     - 0.886
+     - 0.892
+     - 1.384
+   * - error beyond quantisation, model, mV rms
+     - 1.004
+     - 0.892
+     - 1.370
+   * - codes that differ, model against transistors
+     - 4
+     - 0
+     - 3
+   * - held distortion, transistors, mV rms
+     - 0.767
+     - 0.153
+     - 0.014
+   * - held distortion, model, mV rms
+     - 0.753
+     - 0.164
+     - 0.072
+   * - held residual near the top, rising, transistors, LSB
+     - 0.087
+     - 0.016
+     - 0.001
+   * - held residual near the top, falling, transistors, LSB
+     - −0.077
+     - −0.013
+     - −0.000
+   * - held residual near the top, rising, model, LSB
+     - 0.087
+     - 0.018
+     - 0.005
+   * - held residual near the top, falling, model, LSB
+     - −0.076
+     - −0.015
+     - −0.004
+   * - code residual near the top, rising less falling, transistors, LSB
+     - 0.068
+     - 0.075
+     - 0.041
+   * - wrong_decisions
+     - 0
+     - 0
+     - 0
+   * - TRK delay, ns
+     - 1.143
+     - 0.868
+     - 0.742
+   * - CPU of the sine bench, minutes
+     - 25.84
+     - 27.24
+     - 25.86
+   * - model, 1024 samples (model_spectrum), dB
+     - 48.872
+     - 49.526
+     - 49.307
+   * - CPU of model_spectrum, minutes
+     - 3.22
+     - 3.38
+     - 3.34
+
+The held distortion of the model agrees with that of the transistors
+within 0.06 mV rms at every corner, and the direction of the input
+changes the held residual near the top of the range by the same amount in
+both (0.16 LSB at ss, rising less falling). No decision went against the
+top-plate difference, and in the first record at ss the plates moved by
+less than 0.005 LSB from 40 ns after TRK falls to the MSB clock, so the
+comparator adds no error that the model lacks, and nothing in the
+comparator or the controller was changed.
+
+Each figure of 33 samples carries the rounding of 33 levels. A change of a
+fraction of a nanosecond in the instants, or of a fraction of a percent in
+gain, moves an ideal quantiser by more than 1 dB on such a record, and the
+transistors hold 0.6 to 0.7 ns later than the model at every corner (a
+straight-line fit of the held difference against the slope), which was
+not traced. The ideal quantiser's figure at these instants lies 1.8 dB
+above its long-record value of 49.4 dB. The model's SNDR lies within
+0.23 dB of the transistors' at every corner, and the transistors' within
+0.86 dB of the ideal quantiser's at ss and tt. At ff both lie 1.8 to 1.9 dB
+below it with held samples that carry almost no distortion (0.014 and
+0.072 mV), so the gap there is the rounding of the conversion's gain on
+this record. On 1024
+samples the model reads 48.872, 49.526 and 49.307 dB at ss, tt and ff.
+The held distortion of the transistors at ss, 0.767 mV, taken in
+quadrature with the quantisation of an ideal 8-bit converter, gives
+48.95 dB.
+
+The failure note "sar_model: a short transistor sine read 1.5 dB below
+the model at ss" holds the first record, of 32 samples, which read
+46.83 dB on the transistors against 49.94 dB on the model, and the scratch
+runs that ruled out a tracking lag that depends on the input's direction.

@@ -21,7 +21,7 @@ the rest schematic).
 
 ## Cause
 
-The converter after the samplers adds nothing but gain, so the gap lay in
+At ss the converter after the samplers adds little but gain, so the gap lay in
 the record and in the model's sampling instant, not in the circuit.
 
 - Every decision of the 34 conversions went with the sign of the
@@ -55,19 +55,26 @@ held distortion of both beside the SNDR. The model holds each side one
 aperture after the TRK fall, read at 0.4, 0.9 and 1.4 V from the new
 sampler_aperture block run of the model bench: ramps of 0.5 V/us through
 each level in both directions, whose held samples lag by the tracking
-time constant less the aperture. The aperture is 0.84 to 0.97 ns at ss and
-0.41 to 0.49 ns at ff.
+time constant less the aperture. The aperture is 0.84 to 0.97 ns at ss,
+0.64 to 0.71 ns at tt and 0.41 to 0.49 ns at ff.
 
 ## Attempts and checks
 
 1. The 32-sample record above, with the model on the controller's TRK
    fall.
 2. 33 samples, the model with the aperture and its sine moved by the TRK
-   delay read from the table's 1 ns grid (1.35 ns): 50.78 dB on the
-   transistors, 50.00 dB on the model, 51.22 dB for the ideal quantiser,
-   4 of 33 codes apart.
-3. As 2, with the TRK falls measured in the deck (1.48 ns): see the table
-   in the model records, section 6.
+   delay read from the table's 1 ns grid (1.35 ns), the sine coherent with
+   2000.00 ns: 50.78 dB on the transistors, 50.00 dB on the model,
+   51.22 dB for the ideal quantiser, 4 of 33 codes apart.
+3. As 2, with the TRK falls measured in the deck (1.48 ns): 50.78, 50.00
+   and 51.25 dB, 4 codes apart. The measured falls came 2000.04 ns apart,
+   the fixture's 166.67 ns clock, so the sine slid 0.64 ns against them
+   over a run.
+4. As 3, with the sine coherent with the fixture's clock (57917e5,
+   `make sine CORNER=C`): 50.36 dB on the transistors, 50.13 dB on the
+   model and 51.22 dB for the ideal quantiser at ss, held distortion
+   0.767 mV against 0.753 mV, 4 codes apart. The table in section 6 of
+   "oleander_sar real-number model" gives every corner.
 
 Scratch runs at ss on the corner's block netlist ruled out the other
 candidates:
@@ -78,7 +85,7 @@ candidates:
 | sampler_tau from 0.75 to 1.05 V in 25 mV steps | peak of 7.57 ns at 0.825 V, within 0.2 ns of the 0.1 V table interpolated |
 | sampler_aperture with TRK through a buf_2 | aperture 0.53 to 0.66 ns, 0.3 ns less than through 50 ohm |
 
-The transistors still hold 0.68 ns later than the model on average
-(attempt 3, a straight-line fit of the held difference against the
-slope), which was not traced. It is a fixed delay, which a long record does
+The transistors still hold 0.62 ns later than the model on average at ss
+(attempt 4, a straight-line fit of the held difference against the
+slope), and 0.67 and 0.72 ns at tt and ff, which was not traced. It is a fixed delay, which a long record does
 not see, but it moves the rounding of a short one.
