@@ -21,8 +21,9 @@ the rest schematic).
 
 ## Cause
 
-At ss the converter after the samplers adds little but gain, so the gap lay in
-the record and in the model's sampling instant, not in the circuit.
+At ss the converter after the samplers adds little but gain, so the gap
+lay in the record and in the model's sampling instant, not in the
+circuit.
 
 - Every decision of the 34 conversions went with the sign of the
   top-plate difference 2 ns before its comparator clock. The held
