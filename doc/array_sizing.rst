@@ -321,10 +321,12 @@ channel charge on 12.8 pF). Its nodes rise
 to VIN + DVDD, up to 3.4 V at ff, so every device on them must keep each
 terminal pair within DVDD, which needs its own review.
 
-The held distortion at ss of the plan is not yet read. The run of
-sample_dist at ss on candidate G had not finished when this was written.
-A constant gate drive should lower it, as sampler_tau's spread falls
-from 3.5 to 0.2 ns.
+The held distortion at ss of the plan is not yet read. Runs of
+sample_dist at ss and bank_steps at tt and ss on candidate G, with the
+ideal boost, were stopped unfinished after 28 and 19 minutes, where the
+present design takes about 9 minutes and 30 s. A constant gate drive
+should lower the distortion, as sampler_tau's spread falls from 3.5 to
+0.2 ns, and both are read on the built bootstrap.
 
 The Cp term at ff differs by 0.15 % between cdac_cp and bank_steps in the
 present design, and the plan is centred on cdac_cp. A centre taken from
