@@ -301,13 +301,14 @@ estimate behind it.
      - estimate
 
 The power row stays far inside its limit (27.4 µW of 100 µW at tt) and
-the macro grows by about 0.010 mm². The drivers keep their device count,
-so the whole-circuit netlist grows only by the bootstrap, about ten
-MOSFETs and one MIM capacitor a sampler. The pfet, its body switching and
-its gate lift (about 40 MOSFETs a sampler) are removed, so the count falls.
-The run time of a whole-circuit bench is expected to stay within 5 % of
-today's, since the boosted gate adds one fast node a side. This is an
-estimate, to be timed on dc8 at ss once built.
+the macro grows by about 0.010 mm². The drivers keep their device count.
+The bootstrap adds about ten MOSFETs and one MIM capacitor a sampler, and
+the pfet, its body switching and its gate lift (about 40 MOSFETs a
+sampler) are removed, so the whole-circuit netlist loses devices. The run
+time of a whole-circuit bench is expected to stay within 5 % of today's,
+since the boosted gate adds one fast node a side. This is an estimate,
+to be timed on sample_dist and dc8 at ss once built, because the ideal
+boost of section 2 made those runs three times as long or more.
 
 4. Cases least sure
 -------------------
