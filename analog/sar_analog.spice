@@ -15,13 +15,13 @@ XDACN TOPN BN6 BN5 BN4 BN3 BN2 BN1 BN0 AVSS  sar_cdac
 
 * P-side drivers
 * Switch size follows the square root of the bank weight.
-XDP6 BP6 EN6 DIR6 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=8
-XDP5 BP5 EN5 DIR5 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=6
-XDP4 BP4 EN4 DIR4 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=4
-XDP3 BP3 EN3 DIR3 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=3
-XDP2 BP2 EN2 DIR2 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=2
-XDP1 BP1 EN1 DIR1 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=1
-XDP0 BP0 EN0 DIR0 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=1
+XDP6 BP6 EN6 DIR6 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=16
+XDP5 BP5 EN5 DIR5 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=12
+XDP4 BP4 EN4 DIR4 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=8
+XDP3 BP3 EN3 DIR3 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=6
+XDP2 BP2 EN2 DIR2 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=4
+XDP1 BP1 EN1 DIR1 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=2
+XDP0 BP0 EN0 DIR0 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=2
 
 * N-side drivers
 * DIR is inverted for the N side, so TOPN moves up while TOPP moves down.
@@ -33,13 +33,13 @@ XIDIR3 DIR3 DVSS DVSS DVDD DVDD DIRN3  sky130_fd_sc_hd__inv_1
 XIDIR2 DIR2 DVSS DVSS DVDD DVDD DIRN2  sky130_fd_sc_hd__inv_1
 XIDIR1 DIR1 DVSS DVSS DVDD DVDD DIRN1  sky130_fd_sc_hd__inv_1
 XIDIR0 DIR0 DVSS DVSS DVDD DVDD DIRN0  sky130_fd_sc_hd__inv_1
-XDN6 BN6 EN6 DIRN6 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=8
-XDN5 BN5 EN5 DIRN5 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=6
-XDN4 BN4 EN4 DIRN4 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=4
-XDN3 BN3 EN3 DIRN3 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=3
-XDN2 BN2 EN2 DIRN2 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=2
-XDN1 BN1 EN1 DIRN1 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=1
-XDN0 BN0 EN0 DIRN0 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=1
+XDN6 BN6 EN6 DIRN6 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=16
+XDN5 BN5 EN5 DIRN5 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=12
+XDN4 BN4 EN4 DIRN4 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=8
+XDN3 BN3 EN3 DIRN3 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=6
+XDN2 BN2 EN2 DIRN2 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=4
+XDN1 BN1 EN1 DIRN1 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=2
+XDN0 BN0 EN0 DIRN0 PARK VREFP VCM VREFN DVDD DVSS  sar_driver  size=2
 
 * comparator and its output buffers
 XCMP  TOPP TOPN CKC PARK OUTP OUTN AVDD AVSS    sar_comparator
@@ -47,8 +47,8 @@ XBOP  OUTP DVSS DVSS DVDD DVDD COMPP  sky130_fd_sc_hd__buf_1
 XBON  OUTN DVSS DVSS DVDD DVDD COMPN  sky130_fd_sc_hd__buf_1
 
 * wire estimates
-CWTOPP  TOPP  AVSS  20f
-CWTOPN  TOPN  AVSS  20f
+CWTOPP  TOPP  AVSS  29f    $ 20 fF on the 50 fF array, by the array's 1.43 times width
+CWTOPN  TOPN  AVSS  29f
 CWPARK  PARK  DVSS  30f
 CWPARKD PARKD DVSS  10f
 CWTRK   TRK   DVSS  10f

@@ -12,15 +12,15 @@ import pathlib
 # sizes
 # --------------------------------------------------------------------------
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-UNIT_SIDE = 4.85          # um, 2 fF/um2 on (side + 0.15)^2 gives 50 fF at tt
+UNIT_SIDE = 6.92          # um, 2 fF/um2 on (side + 0.15)^2 gives 100 fF at tt
 MIM_FF_PER_UM2 = 2.0
 MIM_EDGE = 0.15           # um added to each side by the fringe
 CT_MIN_SIDE = 1.00        # um, capm minimum width
-CP_FF = 63.1              # top-plate parasitic at tt from cdac_cp, comparator extracted
+LOAD_FF = 150.0           # Cp and held gain to balance at tt, see terminating_side
 BANKS = (64, 32, 16, 8, 4, 2, 1)
 ROWS, COLUMNS = 8, 16     # core: 127 units and Ct
-BOTTOM_PER_UNIT_FF = 1.5  # met3 bottom plate to substrate and its straps
-BOTTOM_ROUTE_FF = 3.0     # bank strap out to its driver
+BOTTOM_PER_UNIT_FF = 3.0  # met3 bottom plate to substrate and its straps, by unit area
+BOTTOM_ROUTE_FF = 4.3     # bank strap out to its driver, by array width
 
 OUTPUT = pathlib.Path(__file__).with_name("sar_cdac.spice")
 
@@ -33,9 +33,13 @@ def capacitance(side):
     return MIM_FF_PER_UM2 * (side + MIM_EDGE) ** 2
 
 
-def terminating_side(parasitic):
-    """Ct side that makes Ct + Cp one unit, never below the capm minimum."""
-    wanted = capacitance(UNIT_SIDE) - parasitic
+def terminating_side(load):
+    """Ct side that makes Ct + load one unit, never below the capm minimum.
+
+    The load is Cp and the sampler's held gain as top-plate charge
+    (128 Cu g_h), both at the centre of the ss and ff errors and scaled to tt.
+    """
+    wanted = capacitance(UNIT_SIDE) - load
     if wanted <= capacitance(CT_MIN_SIDE):
         return CT_MIN_SIDE
     return round(math.sqrt(wanted / MIM_FF_PER_UM2) - MIM_EDGE, 2)
@@ -43,9 +47,9 @@ def terminating_side(parasitic):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write sar_cdac.spice")
-    parser.add_argument("--cp-ff", type=float, default=CP_FF, help="measured top-plate parasitic at tt, fF")
+    parser.add_argument("--load-ff", type=float, default=LOAD_FF, help="Cp and held gain to balance at tt, fF")
     options = parser.parse_args(argv)
-    ct_side = terminating_side(options.cp_ff)
+    ct_side = terminating_side(options.load_ff)
     unit = capacitance(UNIT_SIDE)
 
     core = sum(BANKS) + 1
@@ -61,7 +65,7 @@ def main(argv=None):
 
     out += [
         "",
-        f"* Units are {UNIT_SIDE:.2f} um square, 50 fF at tt, 58 fF at ss and 43 fF at ff.",
+        f"* Units are {UNIT_SIDE:.2f} um square, 100 fF at tt, 114 fF at ss and 87 fF at ff.",
     ]
     for bit, units in zip(range(6, -1, -1), BANKS):
         out += ["", f"* bank {bit}, {units} unit{'s' if units > 1 else ''}"]
@@ -69,16 +73,16 @@ def main(argv=None):
             out.append(line(f"XU{bit}_{index}", "TOP", f"B{bit}", UNIT_SIDE))
 
     if ct_side > CT_MIN_SIDE:
-        reason = f"Ct + Cp make one unit with Cp at {options.cp_ff:g} fF"
+        reason = f"Ct and a load of {options.load_ff:g} fF make one unit"
     else:
         reason = "capm minimum width"
     out += [
         "",
         "* terminating capacitor",
-        f"* Ct + Cp should make one unit, with Cp ({options.cp_ff:g} fF at tt) the sampler,",
-        "* the comparator gate and the top-plate routing, whose estimate sits in",
-        "* the parent. Ct is held at the smallest capm while Cp is above",
-        f"* {unit - capacitance(CT_MIN_SIDE):.1f} fF.",
+        "* Ct balances Cp (the sampler, the comparator gate and the top-plate",
+        "* route, whose estimate sits in the parent) and the held gain of the",
+        f"* sampler, {options.load_ff:g} fF together at tt. Ct is held at the smallest",
+        f"* capm while that load is above {unit - capacitance(CT_MIN_SIDE):.1f} fF.",
         line("XCT", "TOP", "AVSS", ct_side) + f"    $ {reason}",
     ]
 

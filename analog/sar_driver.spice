@@ -92,22 +92,22 @@ XGKN    PDG    PARKB  DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  
 * --------------------------------------------------------------------------
 * switches
 * --------------------------------------------------------------------------
-* The size parameter is 8 6 4 3 2 1 1 for banks 64 to 1. Every VCM switch
+* The size parameter is 16 12 8 6 4 2 2 for banks 64 to 1. Every VCM switch
 * sits in series with the sampler while tracking, and widths near the square
 * root of the bank weight give the least time constant for the total width.
 XWP     BOT    ONPB   VREFP  DVDD  sky130_fd_pr__pfet_01v8      w={0.50*size}  l=0.15  ad={0.145*size}  as={0.145*size}  pd={1.00*size+0.58}  ps={1.00*size+0.58}    $ 1.4 V through a pfet, 0.03 LSB at 83 ns, ss
 XWN     BOT    ONN    VREFN  DVSS  sky130_fd_pr__nfet_01v8      w={0.42*size}  l=0.15  ad={0.122*size}  as={0.122*size}  pd={0.84*size+0.58}  ps={0.84*size+0.58}    $ 0.4 V through an nfet, 1.2 V of drive at ss
-XWCN    BOT    ONC    VCM    DVSS  sky130_fd_pr__nfet_01v8_lvt  w={3.00*size}  l=0.35  ad={0.870*size}  as={0.870*size}  pd={6.00*size+0.58}  ps={6.00*size+0.58}    $ one sampler finger pair per size
+XWCN    BOT    ONC    VCM    DVSS  sky130_fd_pr__nfet_01v8_lvt  w={3.00*size}  l=0.35  ad={0.870*size}  as={0.870*size}  pd={6.00*size+0.58}  ps={6.00*size+0.58}    $ half a sampler nfet finger per size
 XWCP    BOT    ONCB   VCM    DVDD  sky130_fd_pr__pfet_01v8_lvt  w={8.00*size}  l=0.35  ad={2.320*size}  as={2.320*size}  pd={16.0*size+0.58}  ps={16.0*size+0.58}    $ carries VCM at 0.9 V, as the sampler pfet
 
 * --------------------------------------------------------------------------
 * power-down pull-down
 * --------------------------------------------------------------------------
-* One size in every driver. Bank 64 sets the fall time from VREFP to 50 mV,
-* 390 to 460 ns at the sign-off corners and 850 ns slow and hot, and the
-* small banks, done early, add little to the current that the samplers
-* carry while the plates track.
-XPD     BOT    PDG    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4.00  ad=0.12  as=0.12  pd=1.42  ps=1.42    $ long: slow enough to track
+* The width follows the bank's capacitance per size from size 8 up, so
+* bank 64 falls at the rate of the 50 fF array's bank 64, well inside the
+* park delay. The small banks, done early, add little to the current that
+* the samplers carry while the plates track.
+XPD     BOT    PDG    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w={max(0.42,0.0525*size)}  l=4.00  ad={0.29*max(0.42,0.0525*size)}  as={0.29*max(0.42,0.0525*size)}  pd={2*max(0.42,0.0525*size)+0.58}  ps={2*max(0.42,0.0525*size)+0.58}    $ long: slow enough to track
 
 * --------------------------------------------------------------------------
 * wire estimates

@@ -28,9 +28,9 @@ XRQN3   REQ    CLAMP  DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=0.65  l=0.15  
 * The pfet turns off where ONB passes VIN less its threshold, so a slow ONB
 * edge moves the sampling instant with the input. The rising edge is made
 * fast for that reason.
-XOBP    OBM    REQ    DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=12.00 l=0.15  ad=3.48  as=3.48  pd=24.58 ps=24.58    $ with XOBK as fast as one of 6.00
-XOBK1   ONB    KG     OBM    DVDD  sky130_fd_pr__pfet_01v8_hvt  w=20.00 l=0.35  ad=2.90  as=5.80  pd=20.29 ps=40.58    $ 0.4 nA back from the lifted ONB at ff, 125 C
-XOBK2   ONB    KG     OBM    DVDD  sky130_fd_pr__pfet_01v8_hvt  w=20.00 l=0.35  ad=2.90  as=5.80  pd=20.29 ps=40.58
+XOBP    OBM    REQ    DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=24.00 l=0.15  ad=6.96  as=6.96  pd=48.58 ps=48.58    $ twice, for the doubled pfet gate; with XOBK as fast as one of 12.00
+XOBK1   ONB    KG     OBM    DVDD  sky130_fd_pr__pfet_01v8_hvt  w=40.00 l=0.35  ad=5.80  as=11.60 pd=40.29 ps=81.16    $ twice, with the pfet gate, so the lift holds
+XOBK2   ONB    KG     OBM    DVDD  sky130_fd_pr__pfet_01v8_hvt  w=40.00 l=0.35  ad=5.80  as=11.60 pd=40.29 ps=81.16
 XOBG    OBH    REQ    DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42     $ floor in hold only, minimum
 XOBH    ONB    ONB    OBH    DVDD  sky130_fd_pr__pfet_01v8_hvt  w=2.00  l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58     $ floor for a long hold, off once ONB is lifted
 XOBC    ONB    DVDD   OBC    DVSS  sky130_fd_pr__nfet_01v8      w=4.00  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58     $ cascode, ONB is lifted above DVDD
@@ -40,8 +40,8 @@ XOBN    OBC    REQ    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=4.00  l=0.15  
 * node.
 XORP    ONR    REQ    DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=1.00  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58     $ close to the ONB edge
 XORN    ONR    REQ    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
-XONP    ON     ONR    DVDD   DVDD  sky130_fd_pr__pfet_01v8_hvt  w=2.00  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58     $ nfet gate, delay and tie logic
-XONN    ON     ONR    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=1.00  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XONP    ON     ONR    DVDD   DVDD  sky130_fd_pr__pfet_01v8_hvt  w=4.00  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58     $ nfet gate, delay and tie logic, twice for the doubled nfet
+XONN    ON     ONR    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=2.00  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * --------------------------------------------------------------------------
 * gate lift in hold
@@ -135,19 +135,20 @@ XPRP    BP     RAILB  DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  
 * dummy is on while holding, so its channel adds to Cp, and the gain error
 * that adds matches the injection it removes. Both devices inject more
 * charge the higher the input, so the switch area is held small: a pfet of
-* 2 x 24 um at L = 0.5 um read codes 2 LSB out at both ends. L = 0.40 and
-* 0.45 um, tried against the hold leak, added as much gain as they took
-* off leak, so the leak is met by the gate lift instead.
-XSN1    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=3.00  l=0.35  ad=0.44  as=0.87  pd=3.29   ps=6.58    $ L 0.35 beats 0.15 and 0.50 near 0.8 V at ss
-XSN2    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=3.00  l=0.35  ad=0.44  as=0.87  pd=3.29   ps=6.58
-XSP1    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=12.00 l=0.35  ad=1.74  as=3.48  pd=12.29  ps=24.58   $ carries mid-scale once its body follows the input, 0.76 mV held distortion at ss
-XSP2    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=12.00 l=0.35  ad=1.74  as=3.48  pd=12.29  ps=24.58
+* 2 x 24 um at L = 0.5 um on the 50 fF array read codes 2 LSB out at both
+* ends. L = 0.40 and 0.45 um, tried against the hold leak, added as much
+* gain as they took off leak, so the leak is met by the gate lift instead.
+* Both widths keep their ratio to the 100 fF array.
+XSN1    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=6.00  l=0.35  ad=0.87  as=1.74  pd=6.29   ps=12.58   $ width follows the array; L 0.35 beats 0.15 and 0.50 near 0.8 V at ss
+XSN2    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=6.00  l=0.35  ad=0.87  as=1.74  pd=6.29   ps=12.58
+XSP1    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=24.00 l=0.35  ad=3.48  as=6.96  pd=24.29  ps=48.58   $ width follows the array, so the time constant and held distortion stay
+XSP2    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=24.00 l=0.35  ad=3.48  as=6.96  pd=24.29  ps=48.58
 
 * n-well of the switch pfet to substrate
 * The kit's well diode stalls the whole-circuit transient once BP follows a
 * high input (wake took over 30 minutes at tt), so the 16 x 5 um well is an
 * estimated capacitance. Its leakage at 125 C is far below the tie's.
-CWBPW   BP      AVSS  10f    $ about 80 um2 of n-well and its sidewall
+CWBPW   BP      AVSS  20f    $ about 160 um2 of n-well and its sidewall, for the doubled pfet
 
 * --------------------------------------------------------------------------
 * power-down clamp
