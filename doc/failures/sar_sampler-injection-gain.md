@@ -32,3 +32,29 @@ The pfet is now 2 x 12 um at L = 0.35 um with no dummies, which keeps the
 distortion row with some margin at ss and adds the least gain. The shorter
 channel leaks more in hold at the fast, hot and low-supply crossing, which
 is listed.
+
+## On the 100 fF array
+
+The array's unit doubled to 100 fF, and the transmission gate doubled
+with it (nfet 2 x 6 µm, pfet 2 x 24 µm), so the held gain stays where it
+was: +0.559, +0.341 and +0.709 % at tt, ss and ff from sample_dist, with
+the held distortion at 0.150, 0.758 and 0.045 mV. It is now the larger
+part of the gain error, which dc8 reads as 0.52, 0.17 and 0.80 LSB
+(`signoff sim signoff/oleander_sar.toml sample_dist --corner tt,ss,ff
+-j 1` and `signoff sim signoff/oleander_sar.toml dc8 --corner tt`, and ss
+and ff, at e763bcb). A gate of half the width would halve the held gain,
+but the distortion goes with about the inverse 1.3 power of the pfet
+width (the table above), which predicts about 1.9 mV at ss against the
+1.0 mV row. That gate was not run.
+
+A bootstrapped nfet_01v8_lvt switch of 2 x 6 µm with no pfet was run in a
+scratch copy of e763bcb. Its gate follows the input, so its channel
+charge no longer does. The figures are listed below.
+
+| Sampler on the 100 fF array | Held gain, tt ss ff | Distortion at ss | dc8 gain error, tt ss ff |
+|---|---|---|---|
+| transmission gate, built | +0.559 +0.341 +0.709 % | 0.758 mV | 0.52 0.17 0.80 LSB |
+| bootstrapped nfet, Ct 35.3 fF, scratch | −0.039 −0.037 −0.043 % | 0.011 mV | 0.045 0.105 0.036 LSB |
+
+The bootstrap is not built. What it still needs is listed in Array
+sizing for the gain error, section 4.
