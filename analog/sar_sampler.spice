@@ -141,7 +141,7 @@ XPRP    BP     RAILB  DVDD   DVDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  
 * Both widths keep their ratio to the 100 fF array.
 XSN1    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=6.00  l=0.35  ad=0.87  as=1.74  pd=6.29   ps=12.58   $ width follows the array; L 0.35 beats 0.15 and 0.50 near 0.8 V at ss
 XSN2    TOP    ON     VIN    AVSS  sky130_fd_pr__nfet_01v8_lvt  w=6.00  l=0.35  ad=0.87  as=1.74  pd=6.29   ps=12.58
-XSP1    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=24.00 l=0.35  ad=3.48  as=6.96  pd=24.29  ps=48.58   $ width follows the array, so the time constant and held distortion stay
+XSP1    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=24.00 l=0.35  ad=3.48  as=6.96  pd=24.29  ps=48.58   $ width follows the array, 0.76 mV held distortion at ss
 XSP2    TOP    ONB    VIN    BP    sky130_fd_pr__pfet_01v8_lvt  w=24.00 l=0.35  ad=3.48  as=6.96  pd=24.29  ps=48.58
 
 * n-well of the switch pfet to substrate

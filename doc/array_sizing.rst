@@ -209,7 +209,10 @@ The rows of the specification and the project are listed below.
      - not run
      - sndr 49.5 dB, agree 0 LSB
 
-The power row was not run, because it needs the routed controller.
+The power at 500 kS/s is 30.8 µW at tt against 100 µW (power, after
+``make flow``), of which the transistors draw 18.2 µW, the references
+2.7 µW and the routed controller 12.6 µW (27.4 µW in all in the CI run
+at 093368a).
 
 The power-down order holds at the crossings that the review named. In
 driver_settle at ss, 125 °C and 1.62 V, bank 64 falls from VREFP to 50 mV
@@ -392,8 +395,12 @@ What the bootstrap still needs before it can be built:
 * The isolated p-well is an estimate of 30 fF to the deep n-well at DVDD.
   The kit's models give no isolated p-well, so its junction and leakage
   are estimates, and the deep n-well needs its own layout rules.
-* convert, wake, pd and the model rows are not run on the bootstrap, and
-  nor is the whole-circuit run time beyond dc8 at ss.
+* Only some rows have run on the bootstrap beyond those above: conv at ff
+  reads every code exact (1 LSB off at 1.62 V), wake at ff 0 LSB, and pd
+  at ff 0.004 µA on AVDD, 0.55 µA on DVDD and 0.37 mV from the rails,
+  with the pd bench's well check moved to the boost capacitor's top.
+  conv and wake at tt and ss, the model rows and the crossings are not
+  run.
 
 5. Run time
 -----------
@@ -422,11 +429,11 @@ moves a run by about 20 %, so only a larger change is a finding.
    * - wake
      - 6.1
      - 3.8, 3.9, 4.3
-     - not run
-   * - conv at ff and 1.62 V
+     - 3.1 at ff
+   * - conv, a run at ff and its run at 1.62 V
      - 7.5
-     - 4.4 at ff
-     - not run
+     - 8.9 for the two
+     - 7.6 for the two
    * - bank_steps, three corners
      - not listed alone
      - 1.2
