@@ -309,11 +309,11 @@ are listed below.
 When tracking starts, XBON connects the charged capacitor to the gate,
 which rises at once to about 0.85 DVDD while N is still at ground. N then
 charges to the input through the long XBIN, more slowly than the top
-plate follows, so N stays below the top plate and the gate never stands
-more than the capacitor's voltage above it. The p-well follows N, which
-keeps its junctions to TOP and VIN reverse biased. This is the two-step
-turn-on that the review asked for, with the second step paced by XBIN
-rather than by a timer.
+plate follows, so N stays below the top plate (or at most 59 mV above
+it, at ss) and the gate never stands more than the capacitor's voltage
+above it. The p-well follows N, which keeps its junctions to TOP and VIN
+off. This is the two-step turn-on that the review asked for, with the
+second step paced by XBIN rather than by a timer.
 
 The figures of the bootstrap are listed below. Ct is 4.05 µm (35.3 fF at
 tt), set from bank_steps to centre the error.
