@@ -17,6 +17,10 @@ with the comparator extracted and every other block on the schematic,
 unless the row says otherwise. Rows 23 to 28 were found while the model,
 the controller's benches and its flow were built and the power-down and
 comparator findings were closed, and their figures come from the CI run of 2026-12-25 at 093368a.
+Rows 29 to 34 come from a review of the finished specification at 9628dec
+on cases that no bench used (other DC inputs, a coherent sine, slower
+clocks, a fresh clone), and their figures come from the CI run named
+in each row.
 
 1. Findings
 -----------
@@ -315,6 +319,86 @@ The table below holds one row for each finding.
      - The CPU total on the CI script's last line: 175.0 CPU-minutes and
        1661 s in the CI run of 2026-12-25 at 093368a, listed
        (ci_cpu_budget).
+
+   * - 29
+     - dc8, conv and wake put every input at a code centre, where an
+       analog error of up to 1.5 LSB still reads within 1 LSB. With the
+       dc8 inputs 0.1 LSB inside alternate code edges, codes 8 and 247
+       read 6 and 249 at ff (``signoff sim`` of dc8 at fd094dc).
+     - serious
+     - Every code input sits 0.1 LSB inside a code edge, at the edge that a
+       gain above one or a lagging track crosses first. dc8 prints the
+       analog error of each input from the top-plate residue before the
+       last decision and a gain error from a straight-line fit, judged by
+       the project rows analog_error (0.5 LSB) and gain_error (0.25 LSB).
+     - dc_codes, convert, wake and convert_low_supply at every corner
+       they run, and analog_error and gain_error (CIFIGURES29).
+   * - 30
+     - Cp is about 65 fF at tt and ss and 73 fF at ff while the unit is
+       50, 58 and 43 fF, and the samplers' channel charge adds a held
+       gain of 0.31 to 0.67 %, so the gain error at full scale was 0.92,
+       0.52 and 1.27 LSB at tt, ss and ff (dc8 at fd094dc).
+     - serious
+     - The unit is 100 fF and the transmission gate and drivers are twice
+       as wide (Array sizing for the gain error, section 2). This takes the
+       gain error to 0.52, 0.17 and 0.80 LSB, which brings the code rows
+       back within 1 LSB but misses the 0.25 LSB target at tt and ff,
+       because the transmission gate's held gain spreads by 0.37 %
+       across the corners. A bootstrapped switch read 0.05, 0.11 and
+       0.04 LSB in a scratch copy and is not built (row 34).
+     - gain_error and analog_error, listed with their best figures
+       (CIFIGURES30).
+   * - 31
+     - A 32-sample transistor sine near Nyquist at ss gave 1.2 dB less
+       SNDR than the model at ss.
+     - serious
+     - Most of the gap was the record: 15 cycles in 32 samples repeat
+       16 levels, and the model sampled about 1.5 ns before the
+       transistors. The model now holds each side one switch aperture
+       after the TRK fall, from a sampler_aperture block run, and
+       ``make sine`` runs 33 samples of 16 cycles. No circuit mechanism
+       was found: every decision followed the top-plate difference.
+     - ``make sine`` at 57917e5 on the previous array: transistors 50.36,
+       model 50.13 and ideal 51.22 dB at ss, within 0.23 dB. The ideal
+       quantiser lies 1.87 dB above the transistors at ff, where the
+       model is 1.83 dB below it too (oleander_sar real-number model,
+       section 6).
+   * - 32
+     - With a 250 kHz clock the held top plate leaks at ff, 125 C and
+       codes near the top read 4 LSB high, and no clock range was stated.
+       The leak came from the sampler pfet once the turn-on path's off
+       current and the lift's forward-biased junctions drew its lifted
+       gate down.
+     - serious
+     - XOBK sits in its own n-well on ONB, the floor is an nfet, the
+       turn-on path is stacked and long, and a gate capacitor holds the
+       lift below 0.4 V. The datasheet states 500 kHz to 6 MHz.
+     - The project row hold_leak (slow_clock at ff, 125 C, 1.62 V, 500 kHz
+       against 6 MHz, at most 0.25 LSB): CIFIGURES32.
+   * - 33
+     - ``make convert`` failed on a fresh clone, because it did not build
+       the comparator layout that the models configuration names.
+     - minor
+     - The target builds the layout, and the README opens with the two
+       commands that convert and test.
+     - ``make convert`` and ``make test`` on a fresh clone (CIFIGURES33).
+   * - 34
+     - The plan for row 30 replaced the transmission gate with a
+       bootstrapped switch. Its review showed that the controller tracks
+       without bound while idle, so the boost droops (0.17 V a
+       millisecond at ff, 125 C in a scratch run), that the gate stands
+       above the top plate and the body by more than DVDD unless turned on
+       in two steps in an isolated p-well, and that the drivers' pull-down
+       left bank 64 at 0.21 V when PARKD rose at ss, 125 C, 1.62 V with
+       the doubled bank.
+     - serious
+     - The bootstrap is not built. The drivers' pull-down follows the
+       driver size (bank 64 down in 766 ns against a park delay of
+       1979 ns at ss, 125 C, 1.62 V), and the top-plate route estimate
+       grew to 29 fF with the array. Array sizing for the gain error,
+       section 3, lists the six findings and their answers.
+     - driver_settle and pd at every corner, and the array sizing note's
+       scratch runs of the bootstrap (its section 4).
 
 2. Departures from the plan
 ---------------------------
