@@ -395,12 +395,15 @@ What the bootstrap still needs before it can be built:
 * The isolated p-well is an estimate of 30 fF to the deep n-well at DVDD.
   The kit's models give no isolated p-well, so its junction and leakage
   are estimates, and the deep n-well needs its own layout rules.
-* Only some rows have run on the bootstrap beyond those above: conv at ff
-  reads every code exact (1 LSB off at 1.62 V), wake at ff 0 LSB, and pd
-  at ff 0.004 µA on AVDD, 0.55 µA on DVDD and 0.37 mV from the rails,
-  with the pd bench's well check moved to the boost capacitor's top. The
-  power at tt is 29.3 µW. conv and wake at tt and ss, the model rows and
-  the crossings are not run.
+* The other rows were run on the scratch copy once, so they are not yet
+  a record of the built circuit. conv reads every code exact at tt, ss
+  and ff (one code 1 LSB off at ff and 1.62 V), with bit_steps at 0.003,
+  0.034 and 0.046 LSB. wake reads 0 LSB at every corner. pd at ff gives
+  0.004 µA on AVDD, 0.55 µA on DVDD and 0.37 mV from the rails, with the
+  pd bench's well check moved to the boost capacitor's top. The power at
+  tt is 29.3 µW. The model bench at ff gives 49.2 dB and model_agree
+  1 LSB, at its limit, because the model reads 7 and 248 where the
+  transistors now read 8 and 247. The crossings are not run.
 
 5. Run time
 -----------
@@ -429,7 +432,7 @@ moves a run by about 20 %, so only a larger change is a finding.
    * - wake
      - 6.1
      - 3.8, 3.9, 4.3
-     - 3.1 at ff
+     - 3.6, 3.9, 3.1
    * - conv, a run at ff and its run at 1.62 V
      - 7.5
      - 8.9 for the two
