@@ -51,7 +51,7 @@ CLK START PD ─► sar_ctrl ── TRK PARK EN[6:0] DIR[6:0] CKC ◄───�
 | Block            | Source                        | Contents |
 |------------------|-------------------------------|----------|
 | sar_sampler (×2) | analog/sar_sampler.spice      | lvt transmission gate whose pfet well follows the input while tracking and whose pfet gate is lifted above DVDD while holding, top-plate clamp |
-| sar_cdac (×2)    | analog/sar_cdac.spice         | 127 MIM units of 50 fF in banks 64 to 1, Ct, dummy ring (written by sar_cdac.py) |
+| sar_cdac (×2)    | analog/sar_cdac.spice         | 127 MIM units of 100 fF in banks 64 to 1, Ct, dummy ring (written by sar_cdac.py) |
 | sar_driver (×14) | analog/sar_driver.spice       | VREFP, VREFN and VCM switches, break-before-make, slow pull-down in PD |
 | sar_park         | analog/sar_park.spice         | clockless delay from PARK to PARKD, about 2 µs |
 | sar_comparator   | analog/sar_comparator.spice, layout/sar_comparator.py | two voltage-to-time converters, NAND arbiter, metastability filter; drawn in common centroid |
@@ -166,6 +166,7 @@ designing.
 | `make test` | the pytest tests of sarmeas and of the model |
 | `make linearity CORNER=tt` | a code-density ramp of 256 conversions a code on the model |
 | `make spectrum CORNER=tt` | 8192-sample spectra on the model near Nyquist and at a quarter of it |
+| `make sine CORNER=ss` | a 33-sample sine near Nyquist on the whole circuit in two runs, against the model and an ideal quantiser on the same instants, about 30 CPU-minutes |
 | `make plots` | the datasheet's curves from a whole sign-off run (needs matplotlib) |
 
 The long model records take the parameter file that the model bench

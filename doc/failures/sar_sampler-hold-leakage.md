@@ -277,3 +277,15 @@ inputs, which sit 0.1 LSB inside the edge that a gain above one crosses
 first. That is the gain error of the array and switch at ff, not the
 hold. The held-sample distortion rises by about 0.02 mV at tt and ss and
 stays far below its 1 mV row.
+
+## Merged with the 100 fF array
+
+The array's sizing doubled the switch pfet and XOBK with it. In the merge
+XOBK keeps its own n-well on ONB at the doubled width, and XOBM and the
+estimated XOBK well capacitance are doubled too, so that the lift keeps
+its ratio of charge to capacitance. On the merged circuit at 527e22d
+(`signoff sim signoff/oleander_sar.toml slow_clock --corner ff --at
+vdd=1.62 --at dvdd=1.62 -j 1`) hold_leak reads 0.159 LSB, with every
+code within 1 LSB at both clocks. ONB peaks at 1.975 V and 1.979 V in a
+scratch copy of conv at ss that saves it, a lift of 0.36 V above the
+1.62 V supply, below the 0.4 V bottom of the input range.
