@@ -29,9 +29,11 @@ make test
 
 `make convert` builds the controller for d_cosim, the testbench stimulus
 and the comparator layout, then converts the eight dc8 inputs on the whole
-circuit at tt and prints their codes, analog errors and gain error.
-`make test` runs the pytest tests of the measurement package and of the
-model.
+circuit at tt (about 7 CPU-minutes) and prints their codes, analog errors
+and gain error, with the rows that judge them. It exits with an error
+while one of those rows misses: today the gain error at tt, 0.53 LSB
+against 0.25, which `signoff/pending` lists. `make test` runs the pytest
+tests of the measurement package and of the model.
 
 ## 1. Block diagram
 
@@ -162,7 +164,7 @@ designing.
 
 | Target | Action |
 |--------|--------|
-| `make convert` | dc8 on the whole circuit at tt, about 10 CPU-minutes (dc8 at tt in the CI run at 093368a) |
+| `make convert` | dc8 on the whole circuit at tt, about 7 CPU-minutes (a fresh clone at 6141e10) |
 | `make test` | the pytest tests of sarmeas and of the model |
 | `make linearity CORNER=tt` | a code-density ramp of 256 conversions a code on the model |
 | `make spectrum CORNER=tt` | 8192-sample spectra on the model near Nyquist and at a quarter of it |
