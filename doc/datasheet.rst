@@ -7,7 +7,7 @@ oleander_sar datasheet
 
 oleander_sar is an 8-bit, 500 kS/s, fully differential SAR ADC macro on
 SKY130. The input is sampled on the top plates of two binary MIM arrays
-through lvt transmission gates, whose pfet well follows the input while
+of 100 fF units through lvt transmission gates, whose pfet well follows the input while
 tracking and whose pfet gate is lifted above DVDD while holding. The
 bottom plates are switched with Vcm-based switching, so the top-plate
 common mode stays near 0.9 V. The comparator is a pair of
@@ -695,10 +695,11 @@ extracted wiring, of which 137.7 fF lies between AVDD and AVSS on the rings
 and rails (``signoff run signoff/sar_comparator.toml``, extracted layout).
 The routed controller is 66.5 µm square (4420 µm² of die) with 1899 µm² of cells. The rest is
 not drawn, so its area is an estimate. The two MIM arrays hold 358 units
-of 4.85 µm square, about 12 900 µm² at a 6 µm pitch. The samplers,
-drivers and park delay are allowed about 2 000 µm², a rough figure that
-was not summed device by device. With half as much again for wiring and
-guard rings the macro needs about 0.038 mm². The comparator layout
+of 6.92 µm square, about 23 500 µm² at an 8.1 µm pitch. The samplers,
+drivers and park delay, whose switches doubled with the array, are
+allowed about 3 000 µm², a rough figure that was not summed device by
+device. With half as much again for wiring and guard rings the macro
+needs about 0.056 mm². The comparator layout
 is shown below (doc/plots/sar_comparator_layout.png, made by
 layout/sar_comparator_png.py).
 
