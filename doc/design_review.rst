@@ -332,7 +332,8 @@ The table below holds one row for each finding.
        last decision and a gain error from a straight-line fit, judged by
        the project rows analog_error (0.5 LSB) and gain_error (0.25 LSB).
      - dc_codes, convert, wake and convert_low_supply at every corner
-       they run, and analog_error and gain_error (CIFIGURES29).
+       they run, and analog_error and gain_error (1 LSB at worst, and 0.764 and 0.826 LSB at
+       ff, missed and listed, in the CI run of 2026-12-26 at 3dc45e7).
    * - 30
      - Cp is about 65 fF at tt and ss and 73 fF at ff while the unit is
        50, 58 and 43 fF, and the samplers' channel charge adds a held
@@ -341,13 +342,14 @@ The table below holds one row for each finding.
      - serious
      - The unit is 100 fF and the transmission gate and drivers are twice
        as wide (Array sizing for the gain error, section 2). This takes the
-       gain error to 0.52, 0.17 and 0.80 LSB, which brings the code rows
+       gain error to 0.53, 0.17 and 0.83 LSB, which brings the code rows
        back within 1 LSB but misses the 0.25 LSB target at tt and ff,
        because the transmission gate's held gain spreads by 0.37 %
        across the corners. A bootstrapped switch read 0.05, 0.11 and
        0.04 LSB in a scratch copy and is not built (row 34).
      - gain_error and analog_error, listed with their best figures
-       (CIFIGURES30).
+       (0.532, 0.166 and 0.826 LSB at tt, ss and ff in the CI run of
+       2026-12-26 at 3dc45e7).
    * - 31
      - A 32-sample transistor sine near Nyquist at ss gave 1.2 dB less
        SNDR than the model at ss.
@@ -358,11 +360,12 @@ The table below holds one row for each finding.
        after the TRK fall, from a sampler_aperture block run, and
        ``make sine`` runs 33 samples of 16 cycles. No circuit mechanism
        was found: every decision followed the top-plate difference.
-     - ``make sine`` at 57917e5 on the previous array: transistors 50.36,
+     - ``make sine`` at 57917e5 on the 50 fF array: transistors 50.36,
        model 50.13 and ideal 51.22 dB at ss, within 0.23 dB. The ideal
        quantiser lies 1.87 dB above the transistors at ff, where the
        model is 1.83 dB below it too (oleander_sar real-number model,
-       section 6).
+       section 6). On the 100 fF array of row 30 the gap at ss is
+       1.15 dB (47.54 against 48.69 dB) and is listed (model_ss_sine).
    * - 32
      - With a 250 kHz clock the held top plate leaks at ff, 125 C and
        codes near the top read 4 LSB high, and no clock range was stated.
@@ -374,14 +377,18 @@ The table below holds one row for each finding.
        turn-on path is stacked and long, and a gate capacitor holds the
        lift below 0.4 V. The datasheet states 500 kHz to 6 MHz.
      - The project row hold_leak (slow_clock at ff, 125 C, 1.62 V, 500 kHz
-       against 6 MHz, at most 0.25 LSB): CIFIGURES32.
+       against 6 MHz, at most 0.25 LSB): 0.159 LSB in the CI run of 2026-12-26
+       at 3dc45e7.
    * - 33
      - ``make convert`` failed on a fresh clone, because it did not build
        the comparator layout that the models configuration names.
      - minor
      - The target builds the layout, and the README opens with the two
        commands that convert and test.
-     - ``make convert`` and ``make test`` on a fresh clone (CIFIGURES33).
+     - ``make convert`` and ``make test`` on a fresh clone at 6141e10:
+       the eight inputs convert in about 7 CPU-minutes, and the command
+       exits with an error because gain_error misses at tt (0.53 LSB,
+       listed); 158 tests passed.
    * - 34
      - The plan for row 30 replaced the transmission gate with a
        bootstrapped switch. Its review showed that the controller tracks

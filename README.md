@@ -81,11 +81,14 @@ The macro has the pins below.
 ## 3. Results
 
 The table below gives each row of the specification with its worst figure
-over the corners at which it runs, from the CI run of 2026-12-25 at
-093368a (`.ci/run` on a clean clone of main). The datasheet
-(doc/datasheet.rst) gives every figure at every corner, its source and
-the project's own rows. The drawn comparator's own configuration,
-signoff/sar_comparator.toml, ends in SIGNOFF PASS in the same run.
+over the corners at which it runs, from the CI run of 2026-12-26 at
+3dc45e7 (`.ci/run` on a clean clone of main), and the project's rows on
+the margin of the code rows. The datasheet (doc/datasheet.rst) gives every
+figure at every corner, its source and the other project rows. The drawn
+comparator's own configuration, signoff/sar_comparator.toml, ends in
+SIGNOFF PASS in the same run. The macro's configuration ends in SIGNOFF
+OPEN, because the gain error and analog error rows miss at ff and stand in
+`signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -95,56 +98,65 @@ signoff/sar_comparator.toml, ends in SIGNOFF PASS in the same run.
 | dc_codes | ≤ 1 LSB | 1 | every corner | met |
 | comp_delay | ≤ 60 ns | 26.6 | ss, −40 °C | met |
 | comp_offset | σ ≤ 4 mV | 2.47 | tt, 40 samples | met |
-| wake | ≤ 1 LSB | 1 | tt, ff | met |
+| wake | ≤ 1 LSB | 1 | every corner | met |
 | pd_current | ≤ 1 µA | 0.0039 | ff | met |
-| power | ≤ 100 µW | 27.4 | tt | met |
-| sndr | ≥ 47 dB | 48.92 | ss | met |
+| power | ≤ 100 µW | 30.9 | tt | met |
+| sndr | ≥ 47 dB | 48.96 | ss | met |
 | model_agree | ≤ 1 LSB | 1 | ss | met |
-| dnl (stretch) | ≤ 0.5 LSB | 0.161 | ff | met |
+| dnl (stretch) | ≤ 0.5 LSB | 0.123 | ff | met |
 | comp_noise (stretch) | ≤ 1 mV | 0.353 | ff | met |
 | logic_bench | 0 failures | 0 | no corner | met |
 | logic_reset | 0 failures | 0 | no corner | met |
 | flow_setup | ≥ 0 ns | 9.917 | slow | met |
 | flow_hold | ≥ 0 ns | 0.225 | fast | met |
 | flow_violations | 0 | 0 | routed | met |
+| analog_error (project) | ≤ 0.5 LSB | 0.764 | ff | missed, listed |
+| gain_error (project) | ≤ 0.25 LSB | 0.826 | ff | missed, listed |
+| hold_leak (project) | ≤ 0.25 LSB | 0.159 | ff, 1.62 V, 500 kHz | met |
 
-Rows and design targets that are not met stand in `signoff/pending`, which
-CI prints, each with its best figure and its recorded attempts.
+The code rows put every input 0.1 LSB inside a code edge, so an analog
+error above about 1.1 LSB in the unfavourable direction fails them. Rows
+and design targets that are not met stand in `signoff/pending`, which CI
+prints, each with its best figure and its recorded attempts.
 
 ## 4. Run time
 
 Each ngspice run is single-threaded, and CI runs eight at once on eight
 cores. The table below gives, for each bench, the wall time of its runs
-in the specification rows of the CI run above, summed over its corners.
-Each run had one core, so the wall time stands close to its CPU time. The
-planted faults then took 178 s of wall time, and the drawn comparator's
-configuration 15 s.
+in the specification rows of the CI run above, summed over its corners
+(from the times of each run's command and log files). Each run had one
+core, so the wall time stands close to its CPU time. The planted faults
+then took 200 s of wall time, and the drawn comparator's configuration
+14 s.
 
 | Bench | Runs | Minutes of its runs |
 |---|---|---|
-| model | 3 | 38.4 |
-| dc8 | 3 | 31.1 |
-| conv | 4 | 30.1 |
-| sample_dist | 3 | 21.5 |
-| wake | 3 | 18.4 |
-| driver_settle | 3 | 7.9 |
-| pd | 3 | 6.1 |
-| power | 1 | 5.2 |
-| comp_memory | 3 | 3.9 |
-| comp_offset | 40 | 3.5 |
-| model_spectrum | 1 | 2.5 |
-| sampler_tau, bank_steps, comp_delay, cdac_cp, comp_noise, ctrl_reset, ctrl_bench, flow | 20 | 4.6 |
+| model | 3 | 32.3 |
+| dc8 | 3 | 22.0 |
+| conv | 4 | 21.5 |
+| wake | 3 | 12.8 |
+| sample_dist | 3 | 8.4 |
+| slow_clock | 1 | 6.3 |
+| comp_memory | 3 | 5.2 |
+| driver_settle | 3 | 5.0 |
+| pd | 3 | 4.1 |
+| power | 1 | 4.0 |
+| comp_offset | 40 | 3.9 |
+| model_spectrum | 1 | 3.4 |
+| sampler_tau, bank_steps, comp_delay, cdac_cp, comp_noise, ctrl_reset, ctrl_bench, flow | 21 | 2.1 |
 
-That CI run took 1661 s of wall time and 175.0 CPU-minutes in all, against
-an aim of 30 minutes and a budget of 150 CPU-minutes, so the CPU budget is
-missed, and two cores would finish it in about 88 minutes. The run before
-it, at 6b85068 with the same circuits, took 1696 s and 154.9 CPU-minutes,
-and every run of 093368a took about 20 % longer than the same run of
-6b85068, so the machine's own load moves the total by that much. The
-sampler's gate lift makes each whole-circuit run about 13 % slower, and
+By configuration, the macro's sign-off took 1083 s of wall time for its
+rows and 200 s for its faults, and the drawn comparator's 14 s. The whole
+CI run took 1392 s of wall time and 140.0 CPU-minutes, within the budget
+of 150 CPU-minutes but above the aim of 135 that leaves room for the
+machine's own load, which has moved the same circuits by about 20 %
+between runs. Two cores would finish it in about 70 minutes. The
+sample_dist runs limit their time step to 2 ns and driver_settle uses
+KLU, which moved no figure by more than 0.005 mV or at all. The 100 fF
+array and the wider sampler did not slow the whole-circuit runs. The
 six runs of the eight DC inputs on the transistors (dc8 and the model
-bench at each corner) take a third of the total. The miss is listed in
-`signoff/pending` (ci_cpu_budget).
+bench at each corner) still take two fifths of the total, and the shortfall against
+the aim stays listed (ci_cpu_budget).
 
 ## 5. Tools and commands
 

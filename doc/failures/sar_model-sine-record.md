@@ -90,3 +90,24 @@ The transistors still hold 0.62 ns later than the model on average at ss
 (attempt 4, a straight-line fit of the held difference against the
 slope), and 0.67 and 0.72 ns at tt and ff, which was not traced. It is a fixed delay, which a long record does
 not see, but it moves the rounding of a short one.
+
+## On the 100 fF array
+
+With the array of 100 fF units and the transmission gate twice as wide,
+`make sine CORNER=ss` at 6141e10 read 47.54 dB on the transistors and
+49.12 dB on the model (ideal 51.22 dB), and the held samples of the two
+differed by 2.34 mV rms. The sampler_aperture block run still held the
+50 fF array's drivers (sizes 8 to 1) and a 20 fF route, because each
+block bench types out its own driver instances and this one was written
+while the array was resized. With the doubled drivers and the 29 fF
+route (b19eab1), the model reads 48.69 dB on the same transistor tables
+(`python3 benches/sine_bench.py --tables-only` after model_spectrum at
+ss), 4 codes differ instead of 9, and the held samples differ by 1.40 mV
+rms. The remaining 1.15 dB is not traced. The residue before the last
+decision follows the held value within the array's gain (about 0.2 % at
+ss) with no dependence on the input's direction, and the plates move by
+less than 0.003 LSB between the sampling instant and the MSB decision
+(the sine tables read again with a scratch script), so the gap lies in
+the held values. A test with the array's sampler from before the clock
+range change gave 47.81 dB, so that change is not the cause. The item
+stays listed (model_ss_sine).
