@@ -19,7 +19,7 @@ The comparator core is drawn, and every bench that holds it simulates its
 extracted layout (capacitance only). The samplers, arrays, drivers, park
 delay and interface are schematics with estimated wire loads and junction
 areas. Unless a figure says otherwise it comes from the CI run of
-2026-12-25 at 093368a (``.ci/run`` on a clean clone of main, which runs
+2026-12-26 at 3dc45e7 (``.ci/run`` on a clean clone of main, which runs
 ``signoff run signoff/oleander_sar.toml``), and each table says whether it
 comes from the transistors, the model or the routed controller. The
 corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C) and ff (1.98 V,
@@ -93,9 +93,9 @@ clamps both top plates to AVSS. The table below gives the timing
      - ff
      - Unit
    * - Bottom-plate pull-down, PARK to bottom plate low
-     - 462
-     - 398
-     - 385
+     - 407
+     - 380
+     - 393
      - ns
    * - Park delay, PARK to PARKD
      - 2007
@@ -103,9 +103,9 @@ clamps both top plates to AVSS. The table below gives the timing
      - 2076
      - ns
    * - Park margin, delay over pull-down
-     - 4.34
-     - 5.1
-     - 5.39
+     - 4.93
+     - 5.34
+     - 5.29
      - 
    * - PARKD release, PARK falling to PARKD falling
      - 15.9
@@ -181,7 +181,7 @@ the routed controller, and every other row from the transistors.
    * - wake
      - ≤ 1 LSB
      - 1
-     - tt, ff
+     - every corner
      - 0
      - transistors
    * - pd_current
@@ -192,15 +192,15 @@ the routed controller, and every other row from the transistors.
      - transistors
    * - power
      - ≤ 100 µW
-     - 27.4
+     - 30.9
      - tt
-     - 72.6 µW
+     - 69.1 µW
      - transistors and routed controller
    * - sndr
      - ≥ 47 dB
-     - 48.92
+     - 48.96
      - ss
-     - 1.92 dB
+     - 1.96 dB
      - model
    * - model_agree
      - ≤ 1 LSB
@@ -210,9 +210,9 @@ the routed controller, and every other row from the transistors.
      - model and transistors
    * - dnl (stretch)
      - ≤ 0.5 LSB
-     - 0.161
+     - 0.123
      - ff
-     - 0.339 LSB
+     - 0.377 LSB
      - model
    * - comp_noise (stretch)
      - ≤ 1 mV
@@ -267,9 +267,9 @@ are design targets, printed and gating nothing.
      - Source
    * - bit_steps
      - ≤ 0.25 LSB
-     - 0.0626
-     - 0.125
-     - 0.205
+     - 0.139
+     - 0.101
+     - 0.0553
      - met
      - transistors
    * - convert_low_supply
@@ -279,60 +279,81 @@ are design targets, printed and gating nothing.
      - 1
      - met
      - transistors, ff at 1.62 V
+   * - analog_error
+     - ≤ 0.5 LSB
+     - 0.129
+     - 0.477
+     - 0.764
+     - missed at ff, listed
+     - transistors
+   * - gain_error
+     - ≤ 0.25 LSB
+     - 0.166
+     - 0.532
+     - 0.826
+     - missed at tt and ff, listed
+     - transistors
+   * - hold_leak
+     - ≤ 0.25 LSB
+     - –
+     - –
+     - 0.159
+     - met
+     - transistors, ff at 1.62 V, 500 kHz
    * - bank_steps
      - ≤ 0.25 LSB
-     - 0.0312
-     - 0.0468
-     - 0.0516
+     - 0.0165
+     - 0.0283
+     - 0.0261
      - met
      - transistors
    * - pd_input_current
      - ≤ 0.1 µA
-     - 3.5e-06
-     - 8e-06
-     - 0.0011
+     - 3.1e-06
+     - 1.3e-05
+     - 0.0022
      - met
      - transistors
    * - pd_rails
      - ≤ 50 mV
-     - 0.099
-     - 0.175
-     - 0.199
+     - 0.098
+     - 0.171
+     - 0.189
      - met
      - transistors
    * - sample_dist
      - ≤ 1.0 mV
-     - 0.758
-     - 0.17
-     - 0.0228
+     - 0.789
+     - 0.183
+     - 0.0809
      - met
      - transistors
    * - sampler_tau (stretch)
      - ≤ 15 ns
-     - 7.51
-     - 3.69
-     - 2.9
+     - 8.68
+     - 5.03
+     - 4.14
      - met
      - transistors
    * - top_parasitic (stretch)
      - ≤ 1 unit
-     - 1.12
-     - 1.3
-     - 1.69
-     - missed
+     - 0.705
+     - 0.813
+     - 1.03
+     - missed at ff
      - transistors
    * - dac_settle (stretch)
      - ≤ 0.125 LSB
-     - 0.0328
-     - 0.0328
-     - 0.0474
+     - 0.0166
+     - 0.0192
+     - 0.0233
      - met
      - transistors
    * - pd_dvdd_current (stretch)
      - ≤ 1 µA
      - 0.261
      - 0.286
-     - 0.549
+     - 0.559
      - met
      - transistors
    * - comp_delay_typ (stretch)
@@ -352,7 +373,7 @@ are design targets, printed and gating nothing.
    * - sndr_tt
      - ≥ 47 dB
      - –
-     - 49.52
+     - 49.32
      - –
      - met
      - model
@@ -385,27 +406,27 @@ The table below holds the figures behind the rows at each corner.
      - LSB
      - dc8
    * - Worst DAC step error in a conversion
-     - 0.0626
-     - 0.125
-     - 0.205
+     - 0.139
+     - 0.101
+     - 0.0553
      - LSB
      - conv
    * - Worst bank step against 2^k, array gain taken out
-     - 0.0312
-     - 0.0468
-     - 0.0516
+     - 0.0165
+     - 0.0283
+     - 0.0261
      - LSB
      - bank_steps
    * - Array gain error from Cp, code 247
-     - 0.156
-     - 0.303
-     - 0.627
+     - −0.253
+     - −0.159
+     - 0.0194
      - LSB
      - cdac_cp
    * - Top-plate parasitic Cp
-     - 1.12
-     - 1.3
-     - 1.69
+     - 0.705
+     - 0.813
+     - 1.03
      - units
      - cdac_cp
    * - Comparator decision time at 1 mV, extracted
@@ -439,34 +460,36 @@ The table below holds the figures behind the rows at each corner.
      - LSB
      - comp_memory
    * - Held-sample distortion, 0.98 V sine at 218.75 kHz
-     - 0.758
-     - 0.17
-     - 0.0228
+     - 0.789
+     - 0.183
+     - 0.0809
      - mV rms
      - sample_dist
    * - Tracking time constant, worst input
-     - 7.51
-     - 3.69
-     - 2.9
+     - 8.68
+     - 5.03
+     - 4.14
      - ns
      - sampler_tau
    * - Bank 64 settling error after 83 ns
-     - 0.0328
-     - 0.0328
-     - 0.0474
+     - 0.0166
+     - 0.0192
+     - 0.0233
      - LSB
      - driver_settle
    * - Code error 4 µs after PD falls
-     - 0
+     - 1
      - 1
      - 1
      - LSB
      - wake
 
-The codes behind the code errors are listed below, for inputs at the
-centres of the codes named. In the last two conv conversions the input
-steps 250 ns before it is sampled, from code 251 to code 130 and from code
-4 to code 125.
+The codes behind the code errors are listed below. Every input sits
+0.1 LSB inside a code edge (for example 247.9 LSB for code 247), at the
+edge that a gain above one crosses first in conv and wake and at
+alternate edges in dc8. In the last two conv conversions the input steps
+250 ns before it is sampled, from code 251 to code 130 and from code 4 to
+code 125.
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +500,7 @@ steps 250 ns before it is sampled, from code 251 to code 130 and from code
      - tt
      - ff
    * - conv, 251 4 247 8 130 125
-     - 252 3 247 7 130 125
+     - 252 3 248 7 130 125
      - 252 3 248 7 130 125
      - 252 3 248 7 130 125
    * - conv at 1.62 V, same inputs
@@ -485,16 +508,37 @@ steps 250 ns before it is sampled, from code 251 to code 130 and from code
      - 
      - 252 3 248 7 130 125
    * - dc8, 8 40 72 104 151 183 215 247
-     - 7 40 72 104 151 183 215 248
-     - 7 39 72 104 151 183 216 248
-     - 7 39 71 104 151 184 216 248
+     - 7 40 71 104 151 184 215 248
+     - 7 40 71 104 151 184 215 248
+     - 7 40 71 104 151 184 215 248
    * - wake, 20 128 235
-     - 20 128 235
+     - 19 128 236
      - 19 128 236
      - 19 128 236
 
-The codes lie outward of the ideal at both ends, because Cp shortens every
-DAC step against the held input.
+The codes lie outward of the ideal at both ends, because the samplers'
+channel charge raises the held input by 0.3 to 0.7 % against the DAC's
+steps (Array sizing for the gain error, section 2). The analog error of
+each dc8 input, read from the top-plate residue before the last decision,
+is listed below (CI run at 3dc45e7, transistors). It leaves out the
+comparator's own offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - ss
+     - tt
+     - ff
+   * - analog error, inputs 8.1 and 247.9, LSB
+     - −0.129, 0.128
+     - −0.477, 0.477
+     - −0.764, 0.764
+   * - gain error at full scale, LSB
+     - 0.166
+     - 0.532
+     - 0.826
 
 5. Model
 --------
@@ -515,9 +559,9 @@ bench.
      - ff
      - Unit
    * - SNDR near Nyquist, −0.5 dBFS
-     - 48.92
-     - 49.52
-     - 49.24
+     - 48.96
+     - 49.32
+     - 49.40
      - dB
    * - Agreement with the transistors, eight DC inputs
      - 1
@@ -525,14 +569,14 @@ bench.
      - 0
      - LSB
    * - DNL, code density
-     - 0.0882
-     - 0.156
-     - 0.161
+     - 0.0848
+     - 0.104
+     - 0.123
      - LSB
    * - INL, code density
-     - 0.117
-     - 0.145
-     - 0.134
+     - 0.107
+     - 0.132
+     - 0.112
      - LSB
    * - Comparator offset, nominal devices
      - 0
@@ -540,18 +584,18 @@ bench.
      - 0.1
      - mV
    * - Held error spread over 0.4 to 1.4 V, one side
-     - 2.85
-     - 4.92
-     - 6.33
+     - 2.99
+     - 5.15
+     - 6.46
      - mV
    * - Tracking time constant, worst
-     - 7.51
-     - 3.69
-     - 2.9
+     - 8.68
+     - 5.03
+     - 4.14
      - ns
 
 From the code density at tt the model's offset is +0.03 LSB, and
-the span between its first and last transitions is 0.75 % shorter than
+the span between its first and last transitions is 0.38 % shorter than
 the ideal one, so the codes lie outward of the ideal at both ends as on the
 transistors. The transfer, DNL and INL at tt, the spectrum at the worst
 corner and the comparator's decision time against input are shown below
@@ -625,19 +669,19 @@ controller's OpenSTA power with the VCD of eight back-to-back conversions.
      - Power
      - Source
    * - AVDD, comparator
-     - 7.74 µW
+     - 7.75 µW
      - transistors
    * - DVDD, driver logic, park delay, interface
-     - 5.7 µW
+     - 7.87 µW
      - transistors
    * - VREFP, VREFN and VCM, DAC
-     - 1.33 µW
+     - 2.66 µW
      - transistors
    * - DVDD, controller
      - 12.59 µW
      - routed controller, OpenSTA
    * - Total
-     - 27.37 µW
+     - 30.88 µW
      - power row, limit 100 µW
 
 The current of each pin in power-down is given below, the mean over the
@@ -658,33 +702,33 @@ has no Liberty at 125 °C.
      - Unit
    * - AVDD
      - 4.6e-05
-     - 5.8e-05
+     - 5.6e-05
      - 0.0039
      - µA
    * - DVDD
      - 0.261
      - 0.286
-     - 0.549
+     - 0.559
      - µA
    * - VREFP
      - 2.3e-06
-     - 5.8e-06
-     - 0.00024
+     - 5.7e-06
+     - 0.00041
      - µA
    * - VREFN
-     - 4.9e-06
-     - 7.2e-06
-     - 0.0014
+     - 4.8e-06
+     - 9.1e-06
+     - 0.0021
      - µA
    * - VCM
-     - 2.8e-06
-     - 0.00012
-     - 0.0241
+     - 2.9e-06
+     - 0.00024
+     - 0.0483
      - µA
    * - VINP, 1.37 V
-     - 3.5e-06
-     - 8e-06
-     - 0.0011
+     - 3.1e-06
+     - 1.3e-05
+     - 0.0022
      - µA
 
 8. Area
