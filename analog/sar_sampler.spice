@@ -50,7 +50,7 @@ XONN    ON     ONR    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=2.00  l=0.15  
 * --------------------------------------------------------------------------
 * About 20 ns after the switch opens, XOBK turns off and ONB floats. The
 * XOBK channel charge lifts ONB by 0.21 V above DVDD at ff, 125 C and by
-* up to 0.35 V at ss, -40 C, which cuts the pfet leak from an input near
+* about 0.36 V at ss, -40 C, which cuts the pfet leak from an input near
 * 1.4 V into the held plate. The lift stays below the 0.4 V bottom of the
 * input range, so no oxide sees more than DVDD. ONB reaches gates only of
 * the switch pfet and the XOBM capacitor. The float ends with the hold or
