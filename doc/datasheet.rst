@@ -47,10 +47,11 @@ goes on.
 The clock may run from 500 kHz to 6 MHz, so the sample rate is 41.7 to
 500 kS/s. Every row of the specification is run at 6 MHz. At slower clocks
 the held sample must last longer, and the sampler's gate lift holds it for
-a 500 kHz conversion. The figures at the slow end are listed below, from
-the slow_clock bench and from dc8 at the slower clock (ff, 125 °C, both
-supplies at 1.62 V, ``signoff sim`` at b4fbe75, transistors). Below
-500 kHz the held sample drifts.
+a 500 kHz conversion. The figures at the slow end are listed below, at
+ff, 125 °C with both supplies at 1.62 V (transistors). The slow_clock
+figure at 500 kHz comes from the CI run at 3dc45e7 on the 100 fF array.
+The others come from ``signoff sim`` runs at b4fbe75 on the 50 fF array
+with the same gate lift. Below 500 kHz the held sample drifts.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +61,7 @@ supplies at 1.62 V, ``signoff sim`` at b4fbe75, transistors). Below
      - 500 kHz
      - 250 kHz
    * - slow_clock, three inputs near the ends (hold_leak row, at most 0.25 LSB)
-     - 0.143 LSB
+     - 0.159 LSB
      - 0.61 LSB
    * - dc8, eight inputs
      - 0.092 LSB
