@@ -52,9 +52,10 @@ XONN    ON     ONR    DVSS   DVSS  sky130_fd_pr__nfet_01v8      w=2.00  l=0.15  
 * XOBK channel charge lifts ONB by 0.21 V above DVDD at ff, 125 C and by
 * about 0.36 V at ss, -40 C, which cuts the pfet leak from an input near
 * 1.4 V into the held plate. The lift stays below the 0.4 V bottom of the
-* input range, so no oxide sees more than DVDD. ONB reaches gates only of
-* the switch pfet and the XOBM capacitor. The float ends with the hold or
-* at power-down.
+* input range, so the switch pfet's oxide sees no more than DVDD. The XOBM
+* gate capacitor carries DVDD plus the lift across its oxide in every hold.
+* ONB reaches gates only of the switch pfet and the XOBM capacitor. The
+* float ends with the hold or at power-down.
 *
 * A lift must last through a hold at a 500 kHz clock, about 15 us. Every
 * junction on ONB is therefore an n+ drain or sits in the XOBK well, which

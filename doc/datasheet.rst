@@ -37,6 +37,13 @@ With START held high the next conversion follows at once, which gives
 (VREFP − VREFN)/128 = 7.81 mV of differential input, so the range is
 ±1 V differential.
 
+Each input drives the top plate of its array, about 12.8 pF at tt and
+14.6 pF at ss (127 units of 100.0 and 114.5 fF, Ct and the Cp of section
+4). Between back-to-back conversions it tracks for 3.5 cycles, from the
+rising edge that opens cycle 11 to the falling edge of cycle 2 (583 ns at
+6 MHz). Every transistor testbench behind this datasheet drives VINP,
+VINN, VREFP, VREFN and VCM through 100 Ω with no decoupling.
+
 The comparator is also clocked in the second half of cycle 1, and that
 decision is dropped. It empties the comparator's source nodes 83 ns before
 the input is sampled, so that they do not carry an input level from
@@ -124,6 +131,10 @@ controller's testbench around the model alone. On the transistors the wake
 testbench starts its conversions 4 µs after PD falls, and the first code
 is valid at its EOC, about 6.0 µs after PD falls, within the code errors
 of section 4 (``wake``).
+
+Hold PD high while the supplies come up. The controller has no power-on
+reset, and after a power-up with PD low the first conversion is wrong from
+some flop states.
 
 3. Specification
 ----------------
@@ -760,3 +771,12 @@ its charge from VREFP, VREFN and VCM. Every logic pfet that is off in
 power-down is high-Vt, as in the kit's standard cells. No block holds a
 feedback amplifier or a self-biased stage, so no loop stability or
 start-up row applies.
+
+While holding, the sampler lifts its gate node above DVDD, so the oxide
+of the gate capacitor on that node carries DVDD plus the lift. The lift
+is 0.36 V at ss, −40 °C, 1.62 V (a scratch copy of the conv testbench at
+527e22d, transistors). On the 50 fF array, whose gate-lift devices were
+half as wide, it was 0.31 V at ss, −40 °C, 1.98 V, which puts 2.29 V
+across that oxide, and 0.21 V at ff, 125 °C at either supply (a scratch
+testbench of the samplers at b4fbe75, transistors). Those corners were
+not run again on the 100 fF array.

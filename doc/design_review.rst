@@ -406,6 +406,13 @@ The table below holds one row for each finding.
        section 3, lists the six findings and their answers.
      - driver_settle and pd at every corner, and the array sizing note's
        scratch runs of the bootstrap (its section 4).
+   * - 35
+     - The documents said no oxide sees more than DVDD in hold, though
+       XOBM carries DVDD plus the lift, and gave no input load or
+       power-up order.
+     - minor
+     - Corrected in the sampler's comment, R5 and the datasheet.
+     - No run.
 
 2. Departures from the plan
 ---------------------------
@@ -499,13 +506,18 @@ and at tt and ff with 125 C and DVDD at 1.62 V (schematic).
      - The lifted gate floats while holding. Without a floor it sank to
        3 mV in a static hold at ff, 125 C, where the switch turned on and
        cdac_cp read 2.12 units of Cp, and a lift above DVDD puts more than
-       DVDD across a gate oxide if it exceeds the 0.4 V bottom of the
-       input range.
+       DVDD across the switch pfet's oxide if it exceeds the 0.4 V bottom
+       of the input range.
      - serious
-     - A diode-connected high-Vt pfet, switched on only in hold, holds the
-       gate within 0.4 to 0.7 V of DVDD in a hold longer than a
-       conversion, and the lift is set by the channel charge of a slow
-       high-Vt series pfet to 0.15 to 0.19 V. The float ends with the
-       hold or at power-down, and no logic gate sits on the lifted node.
+     - A diode-connected high-Vt pfet (an nfet since row 32), switched on
+       only in hold, holds the gate within 0.4 to 0.7 V of DVDD in a hold
+       longer than a conversion, and the lift is set by the channel charge
+       of a slow high-Vt series pfet to 0.15 to 0.19 V (0.21 to 0.36 V
+       with the gate capacitor XOBM of row 32, from the runs named in the
+       oleander_sar datasheet, section 9). The lift stays below the
+       0.4 V bottom of the input range, so the switch pfet's oxide sees no
+       more than DVDD. XOBM carries DVDD plus the lift across its oxide in
+       every hold. The float ends with the hold or at power-down, and no
+       logic gate sits on the lifted node.
      - ``cdac_cp``, which holds a static sample, 1.12, 1.3, 1.69 units at ss, tt
        and ff in the CI run of 2026-12-25 at 093368a, and conv at every corner.
