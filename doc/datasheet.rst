@@ -38,11 +38,12 @@ With START held high the next conversion follows at once, which gives
 ±1 V differential.
 
 Each input drives the top plate of its array, about 12.8 pF at tt and
-14.6 pF at ss (127 units of 100.0 and 114.5 fF, Ct and the Cp of section
-4). Between back-to-back conversions it tracks for 3.5 cycles, from the
-rising edge that opens cycle 11 to the falling edge of cycle 2 (583 ns at
-6 MHz). Every transistor testbench behind this datasheet drives VINP,
-VINN, VREFP, VREFN and VCM through 100 Ω with no decoupling.
+14.6 pF at ss. That is 127 units of 100.0 and 114.5 fF (Array sizing for
+the gain error, section 1), Ct and the Cp of section 4. Between
+back-to-back conversions the input tracks for 3.5 cycles, from the rising
+edge that opens cycle 11 to the falling edge of cycle 2 (583 ns at 6 MHz).
+Every transistor testbench behind this datasheet drives VINP, VINN, VREFP,
+VREFN and VCM through 100 Ω with no decoupling.
 
 The comparator is also clocked in the second half of cycle 1, and that
 decision is dropped. It empties the comparator's source nodes 83 ns before
