@@ -151,17 +151,16 @@ CI run took 1392 s of wall time and 140.0 CPU-minutes, within the budget
 of 150 CPU-minutes but above the aim of 135 that leaves room for the
 machine's own load, which has moved the same circuits by about 20 %
 between runs. The CI run at 4e3fcb7, which changed documents and one
-comment alone, gave the same figures in 2723 s and 287.8 CPU-minutes,
-over the budget. Each transistor run took about twice its time at
-3dc45e7, and `make convert` alone took 11 minutes against 7, so that
-machine was slower. Two cores would finish the run at 3dc45e7 in about
-70 minutes. The
-sample_dist runs limit their time step to 2 ns and driver_settle uses
-KLU, which moved no figure by more than 0.005 mV or at all. The 100 fF
-array and the wider sampler did not slow the whole-circuit runs. The
-six runs of the eight DC inputs on the transistors (dc8 and the model
-bench at each corner) still take two fifths of the total, and the shortfall against
-the aim stays listed (ci_cpu_budget).
+comment alone, gave the same figures in 2723 s and 287.8 CPU-minutes, over
+the budget. Each transistor run took about twice its time at 3dc45e7, and
+`make convert` alone took 11 minutes against 7, so that machine was
+slower. Two cores would finish the run at 3dc45e7 in about 70 minutes. The
+sample_dist runs limit their time step to 2 ns and driver_settle uses KLU,
+which moved no figure by more than 0.005 mV or at all. The 100 fF array
+and the wider sampler did not slow the whole-circuit runs. The six runs of
+the eight DC inputs on the transistors (dc8 and the model bench at each
+corner) still take two fifths of the total, and the shortfall against the
+aim stays listed (ci_cpu_budget).
 
 ## 5. Tools and commands
 
